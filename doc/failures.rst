@@ -1,0 +1,100 @@
+Design failures
+===============
+
+Each entry is a circuit that did not work on the way to the present one, with
+its cause and the fix. Figures are from the schematic at tt (1.2 V, 27 C,
+0.95 V tune) in hand-run ngspice decks of the whole filter unless stated.
+
+Ring too slow with single-finger devices
+----------------------------------------
+
+The first ring (1 um NMOS and PMOS, one finger, 2 fF of wire on each tap) ran
+at 2.36 GHz, and 3 um by 5 um still only reached 3.5 GHz at the fastest tune.
+Most of each node's load was the drain junctions. Two fingers per device halve
+the drain area and took the same 4 um by 6 um ring to 3.89 GHz. The ring now
+uses 8 um by 12 um with two fingers, so that the tap buffers stay within half
+an inverter input and the ring still runs near 3.5 GHz.
+
+Pulse gate with a series PMOS rise
+----------------------------------
+
+The first pulse gate was a NOR of the inverted tap and the tap two stages
+later, followed by a two-inverter driver. Its output rose through two series
+PMOS and peaked at 75 mV inside the 57 ps slot, so no switch ever closed. The
+pulse edge that matters has to come from an NMOS pull-down or a single PMOS,
+so the gate became a NAND.
+
+One inverter of gap is too much in this process
+------------------------------------------------
+
+A NAND of the tap (through two inverters) and the inverted tap two stages later
+(through one) makes the gap one inverter delay. In SG13G2 lv devices at 1.2 V a
+fan-out-of-one inverter takes 22 to 26 ps (measured on a chain of six), and the
+loaded tap inverters took 25 to 38 ps. That left 27 to 35 ps at the NAND inputs
+and the NAND output fell only to 0.95 V. A gap taken as twice a tap-buffer delay
+less one ring stage came out at 26 ps and failed the same way.
+
+Narrow pulses do not pass a fan-out-of-three taper
+--------------------------------------------------
+
+A clean 55 ps pulse with 25 ps edges, fed into a three-inverter taper
+(1.5/2, 4/6 and 10/16 um) with the 56 fF switch load, came out at 11 mV.
+A fan-out-of-three stage takes 40 to 50 ps here, longer than the pulse. The
+pulse is therefore formed at most two gates before the switch gate: the pulse
+gate drives one large inverter, which drives the switches.
+
+Broad signals into a final NOR cost too much
+--------------------------------------------
+
+Forming the pulse in a final NOR from two broad (half-period) signals avoids
+narrow pulses in the taper, but the rise through two series 20 um PMOS into
+56 fF reached 0.48 V in a 46 ps window, and the ten broad buffer chains drew
+6.9 mW before any pulse reached a switch. Dropped.
+
+Gate overlap at 0.25 V
+----------------------
+
+The circuit that works forms pulse k as the NAND of tap k and the adjacent tap
+k+1, both through two gates, and drives the switches from one inverter. The
+pulse length is then the ring stage delay plus the difference of the two
+paths, and the pulses come out wider than a fifth of the period, so
+neighbouring switch gates are above 0.25 V together. Three attempts, each the
+whole filter at tt:
+
+1. NAND with 6 um PMOS and 12 um NMOS, driver 6 by 11 um, switches 28 and
+   8 um: pulses 71 to 92 ps at half swing, gates peak at 1.12 V, rejection
+   14.3 dB.
+2. NAND PMOS 8 um, switches 20 and 6 um: pulses 57 to 76 ps, peak 1.15 V,
+   rejection 16.0 dB.
+3. NAND 16 um NMOS and 10 um PMOS, ring NAND stack 14 um: pulses 55 to 67 ps,
+   but the gates peak at 1.05 V, short of full swing.
+
+Narrower pulses lose swing because the NAND and the driver each take about one
+fan-out-of-one delay, which is close to the 40 ps pulse that the non-overlap
+needs. The present sizes (between 2 and 3) keep full swing at tt and accept the
+overlap. The row stays unmet. What would close it is a faster pulse path: a
+smaller switch load per phase, or a pulse formed in the driver's last stage
+from a ring with faster edges.
+
+Switches below their budget
+---------------------------
+
+The input switch was planned at 20 to 30 ohm (28 um) and the output switch
+under 100 ohm (8 um). With that gate load the driver did not reach full swing
+within the pulse. The switches are 20 um (about 35 ohm) and 6 um (about
+120 ohm), which cost no centre gain at tt (the loss went from 1.2 to 0.4 dB
+because the gates now swing fully) and keep 15 dB of rejection.
+
+Bench parameter named sgn
+-------------------------
+
+A tone amplitude written as ``{sgn*amp}`` simulated as zero, because ``sgn``
+is a built-in function of ngspice. The sign parameter is called
+``polarity``.
+
+Measured vectors lost between runs
+----------------------------------
+
+In the tuning bench each ``tran`` makes a new plot, so a ``meas`` result of
+the first run was no longer visible after the third, and the span evaluated to
+nothing. The periods are copied into control variables after each run.
