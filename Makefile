@@ -8,7 +8,7 @@ BENCH ?= filter
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist sim test power clean
+.PHONY: all netlist sim test power plots clean
 
 all: netlist
 
@@ -29,6 +29,11 @@ sim: netlist
 test: netlist
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	signoff run signoff/npath.toml
+
+# Plots for the documents, from the filter bench at one corner
+plots:
+	$(MAKE) sim BENCH=filter CORNER=$(CORNER)
+	$(PYTHON) -m npath.plots build/signoff/npath.sim.filter/spec/filter/$(CORNER) doc
 
 clean:
 	rm -rf build

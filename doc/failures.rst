@@ -98,3 +98,26 @@ Measured vectors lost between runs
 In the tuning bench each ``tran`` makes a new plot, so a ``meas`` result of
 the first run was no longer visible after the third, and the span evaluated to
 nothing. The periods are copied into control variables after each run.
+
+No full-swing pulse at the slow corners
+---------------------------------------
+
+At ss_cold and ss_hot (1.08 V) the switch gates peak at 0.84 V and 0.95 V,
+under the 0.97 V (0.9 vdd) that counts as a full swing, so the ring start-up
+row has no figure there. The pulses are 111 to 122 ps wide at half swing, but
+their edges take 70 to 80 ps, so each pulse is a triangle. Three attempts,
+each a hand-run deck of the whole filter schematic at ss_hot and tt, outside
+the repository:
+
+1. Driver PMOS 24 um, NAND 16 um NMOS and 10 um PMOS: narrower pulses (66 to
+   92 ps at ss_hot), peak 0.80 V at ss_hot and 0.97 V at tt.
+2. Driver PMOS 24 um with the present NAND: peak 0.973 V at ss_hot, just over
+   the threshold, with 14.6 dB of rejection at tt against 15.1 dB now.
+3. NAND 18 um NMOS, driver PMOS 20 um: peak 1.06 V at ss_hot, but 86 to 95 ps
+   pulses at tt, rejection at tt down to 13.8 dB and a centre gain of -2.6 dB,
+   and ss_cold, which is 0.1 V lower than ss_hot, would still miss.
+
+Every gain in swing at the slow corner comes from a wider pulse, which costs
+rejection at ss_hot, already the worst corner at 11.1 dB. The present sizes
+keep the rejection. What would close the row is the same as for the overlap,
+a faster pulse path.

@@ -384,3 +384,17 @@ def test_post_filter_slow_corner_centre(tmp_path):
     assert figures["reject_lo_db"] == pytest.approx(db(0.4 / 0.05), abs=0.01)
     assert figures["reject_hi_db"] == pytest.approx(db(0.4 / 0.08), abs=0.01)
     assert figures["settle_ns"] > SETTLE * 1e9
+
+
+def test_plots_from_bench(bench, tmp_path):
+    from npath import plots
+    folder = tmp_path / "tt"
+    shutil.copytree(bench, folder)
+    assert plots.main(["plots", str(folder), str(tmp_path / "out")]) == 0
+    for name in ("gates_tt.png", "settling_tt.png"):
+        assert (tmp_path / "out" / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plots_missing_run(tmp_path):
+    from npath import plots
+    assert plots.main(["plots", str(tmp_path), str(tmp_path / "out")]) == 1

@@ -1,0 +1,81 @@
+"""Plots of one filter bench run for the documents: python3 -m npath.plots RUN_FOLDER OUT_FOLDER."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from npath.measure import MeasurementError, envelope, half_difference, read_wrdata
+from npath.post_filter import COLUMNS, GATES, STEP, WINDOW, HOP, fit_frequencies, read_tones
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+SOURCE = "Written by npath/plots.py (make plots) from a filter bench run; do not edit."
+
+
+def save(figure, path, title):
+    figure.tight_layout()
+    figure.savefig(path, dpi=100, metadata={"Title": title, "Software": SOURCE})
+    plt.close(figure)
+
+
+def gates_plot(run, tones, path, corner):
+    vdd = tones["vdd"]
+    period = 1.0 / tones["fc_hz"]
+    start = tones["t_fit_s"]
+    shown = (run["time"] >= start) & (run["time"] <= start + 1.5 * period)
+
+    figure, axes = plt.subplots(figsize=(7, 3.2))
+    for phase, gate in enumerate(GATES, start=1):
+        axes.plot((run["time"][shown] - start) * 1e12, run[gate][shown], label=f"p{phase}")
+    axes.axhline(0.25, color="grey", linestyle=":", linewidth=1)
+    axes.axhline(0.9 * vdd, color="grey", linestyle="--", linewidth=1)
+    axes.set_xlabel("time (ps)")
+    axes.set_ylabel("switch gate (V)")
+    axes.set_title(f"Switch gates, schematic, {corner}, fc {tones['fc_hz'] / 1e9:.3f} GHz")
+    axes.legend(ncol=5, fontsize=8, loc="upper right")
+    save(figure, path, "switch gates")
+
+
+def settling_plot(pos, neg, tones, path, corner):
+    freqs = fit_frequencies(tones["fc_hz"], tones["f_lo_hz"], tones["f_hi_hz"])
+    time, out = half_difference((pos["time"], pos["v(out)"]), (neg["time"], neg["v(out)"]), STEP)
+    window = max(WINDOW, 1.25 / tones["f_lo_hz"])
+    ends, amplitudes = envelope(time, out, freqs, 0, window, HOP)
+    gain = 20 * np.log10(np.maximum(2 * amplitudes / tones["amplitude_v"], 1e-6))
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
+    upper.plot(time * 1e9, out * 1e3, linewidth=0.6)
+    upper.set_ylabel("half difference (mV)")
+    upper.set_title(f"Output after enable at 1 ns, schematic, {corner}")
+    lower.plot(ends * 1e9, gain)
+    lower.set_ylabel("centre gain (dB)")
+    lower.set_xlabel("window end (ns)")
+    lower.set_ylim(-20, 5)
+    save(figure, path, "settling")
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m npath.plots RUN_FOLDER OUT_FOLDER", file=sys.stderr)
+        return 2
+    folder, out = Path(argv[1]), Path(argv[2])
+    corner = folder.name
+    try:
+        tones = read_tones(folder / "tones.txt")
+        pos = read_wrdata(folder / "pos.dat", COLUMNS, min_stop=tones["t_fit_s"] + WINDOW)
+        neg = read_wrdata(folder / "neg.dat", COLUMNS, min_stop=tones["t_fit_s"] + WINDOW)
+    except MeasurementError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    out.mkdir(parents=True, exist_ok=True)
+    gates_plot(pos, tones, out / f"gates_{corner}.png", corner)
+    settling_plot(pos, neg, tones, out / f"settling_{corner}.png", corner)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

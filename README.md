@@ -78,6 +78,18 @@ Over the corners the ring runs from 2.18 GHz (ss_hot) to 5.28 GHz (ff_cold).
 The power at tt splits into ring 2.07 mW, pulse generator 5.18 mW, drivers
 1.47 mW and power-down 0.001 mW (`make power`, the power bench at tt).
 
+![Switch gates at tt](doc/gates_tt.png)
+
+The switch gates at tt over one and a half periods (schematic, filter bench,
+`make plots`). The dotted line is 0.25 V, where a switch starts to conduct,
+and the dashed line is 0.9 vdd. Neighbouring gates overlap above 0.25 V.
+
+![Settling after enable at tt](doc/settling_tt.png)
+
+The output after enable at tt (schematic, filter bench, `make plots`): the
+half difference of the sign pair, and the centre gain in a sliding window.
+Nothing reaches the output before enable.
+
 Open items, each with its figure and reason, are in `signoff/pending`, which
 CI prints. The design review findings and where each stands are in
 `doc/design_review.rst`.
@@ -93,7 +105,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 Set up and run the main bench at the typical corner:
 
 ```
-python3 -m pip install numpy pytest && make sim BENCH=filter CORNER=tt
+python3 -m pip install numpy matplotlib pytest && make sim BENCH=filter CORNER=tt
 ```
 
 Run the tests (the measurement tests, then `signoff run` on every
@@ -110,8 +122,9 @@ make test
 
 On one ngspice thread at tt, the filter bench (a 5 ns run and two 14 ns runs)
 takes 47 s, the tuning bench 27 s and the sleep bench 2 s, so a 25 ns
-whole-circuit transient takes about 35 s. The whole CI on eight cores takes
-CI_MINUTES.
+whole-circuit transient takes about 35 s. The whole CI (`bash .ci/run` on a
+clean clone, with the planted fault and the ten mismatch samples) took 3.3
+minutes on eight cores, 20 CPU minutes in all.
 
 ## Files
 
