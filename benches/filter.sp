@@ -33,12 +33,12 @@ xdut in out en tune vdd 0 npath_filter
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(out) v(en) v(xdut.t1) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) i(vdd) i(vtune)
+save v(out) v(en) v(xdut.xcore.t1) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.p3) v(xdut.xcore.p4) v(xdut.xcore.p5) i(vdd) i(vtune)
 
 * ring frequency, input at rest
 tran 1p 5n
 let half = @vdd[dc] / 2
-meas tran ring_period trig v(xdut.t1) val=$&half rise=3 targ v(xdut.t1) val=$&half rise=8
+meas tran ring_period trig v(xdut.xcore.t1) val=$&half rise=3 targ v(xdut.xcore.t1) val=$&half rise=8
 let fc_hz = floor(5 / ring_period / 1e6) * 1e6
 let fc_ghz = fc_hz / 1e9
 print fc_ghz
@@ -65,11 +65,11 @@ alterparam tone = $&tone_v
 * sign pair
 reset
 tran 1p 14n
-wrdata pos.dat v(out) v(en) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) i(vdd) i(vtune)
+wrdata pos.dat v(out) v(en) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.p3) v(xdut.xcore.p4) v(xdut.xcore.p5) i(vdd) i(vtune)
 alterparam polarity = -1
 reset
 tran 1p 14n
-wrdata neg.dat v(out) v(en) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) i(vdd) i(vtune)
+wrdata neg.dat v(out) v(en) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.p3) v(xdut.xcore.p4) v(xdut.xcore.p5) i(vdd) i(vtune)
 .endc
 
 .end

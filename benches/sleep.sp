@@ -16,18 +16,18 @@ xload out 0 cap_cmim w=8.1u l=8.1u
 xdut in out en tune vdd 0 npath_filter
 
 .control
-save i(vdd) i(vtune) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5)
+save i(vdd) i(vtune) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.p3) v(xdut.xcore.p4) v(xdut.xcore.p5)
 
 * An operating point that fails turns silently into a transient one, so the
 * current is read at the end of a transient instead.
 tran 10p 20n
 meas tran idd_avg avg i(vdd) from=15n to=20n
 meas tran itune_avg avg i(vtune) from=15n to=20n
-meas tran gate1 max v(xdut.p1) from=15n to=20n
-meas tran gate2 max v(xdut.p2) from=15n to=20n
-meas tran gate3 max v(xdut.p3) from=15n to=20n
-meas tran gate4 max v(xdut.p4) from=15n to=20n
-meas tran gate5 max v(xdut.p5) from=15n to=20n
+meas tran gate1 max v(xdut.xcore.p1) from=15n to=20n
+meas tran gate2 max v(xdut.xcore.p2) from=15n to=20n
+meas tran gate3 max v(xdut.xcore.p3) from=15n to=20n
+meas tran gate4 max v(xdut.xcore.p4) from=15n to=20n
+meas tran gate5 max v(xdut.xcore.p5) from=15n to=20n
 let gate_max = gate1
 if gate2 > gate_max
   let gate_max = gate2

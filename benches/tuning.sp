@@ -16,7 +16,7 @@ xload out 0 cap_cmim w=8.1u l=8.1u
 xdut in out en tune vdd 0 npath_filter
 
 .control
-save v(xdut.t1)
+save v(xdut.xcore.t1)
 let half = @vdd[dc] / 2
 set half = $&half
 
@@ -24,21 +24,21 @@ set half = $&half
 alterparam vtune = 0.7
 reset
 tran 1p 6n
-meas tran period_low trig v(xdut.t1) val=$half rise=3 targ v(xdut.t1) val=$half rise=8
+meas tran period_low trig v(xdut.xcore.t1) val=$half rise=3 targ v(xdut.xcore.t1) val=$half rise=8
 set period_low = $&period_low
 
 * 1.2 V
 alterparam vtune = 1.2
 reset
 tran 1p 6n
-meas tran period_high trig v(xdut.t1) val=$half rise=3 targ v(xdut.t1) val=$half rise=8
+meas tran period_high trig v(xdut.xcore.t1) val=$half rise=3 targ v(xdut.xcore.t1) val=$half rise=8
 set period_high = $&period_high
 
 * mid tune
 alterparam vtune = 0.95
 reset
 tran 1p 6n
-meas tran period_mid trig v(xdut.t1) val=$half rise=3 targ v(xdut.t1) val=$half rise=8
+meas tran period_mid trig v(xdut.xcore.t1) val=$half rise=3 targ v(xdut.xcore.t1) val=$half rise=8
 set period_mid = $&period_mid
 
 * each run is a plot of its own, so the periods are carried over as variables

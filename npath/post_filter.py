@@ -21,7 +21,7 @@ from npath.measure import (
 )
 
 TONE_KEYS = ("fc_hz", "f_lo_hz", "f_hi_hz", "amplitude_v", "t_enable_s", "t_fit_s", "vdd", "vtune")
-GATES = [f"v(xdut.p{phase})" for phase in range(1, 6)]
+GATES = [f"v(xdut.xcore.p{phase})" for phase in range(1, 6)]
 COLUMNS = ["v(out)", "v(en)"] + GATES + ["i(vdd)", "i(vtune)"]
 
 STEP = 1e-12

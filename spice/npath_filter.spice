@@ -1,10 +1,16 @@
 * npath_filter: five-path band-pass filter, top level
 
 .subckt npath_filter in out en tune vdd vss
-xpd en en_ring sleep vdd vss npath_powerdown
-xring en_ring tune t1 t2 t3 t4 t5 vdd vss npath_ring
-xpulses t1 t2 t3 t4 t5 sleep q1 q2 q3 q4 q5 vdd vss npath_pulses
-xdrv q1 q2 q3 q4 q5 p1 p2 p3 p4 p5 vdd vss npath_drivers
+xcore in out en tune vdd vdd vdd vdd vss npath_core
+.ends
+
+* The core has a supply pin for each block, so that the power bench can
+* measure them apart. The filter ties them together.
+.subckt npath_core in out en tune vdd_pd vdd_ring vdd_pulses vdd_drivers vss
+xpd en en_ring sleep vdd_pd vss npath_powerdown
+xring en_ring tune t1 t2 t3 t4 t5 vdd_ring vss npath_ring
+xpulses t1 t2 t3 t4 t5 sleep q1 q2 q3 q4 q5 vdd_pulses vss npath_pulses
+xdrv q1 q2 q3 q4 q5 p1 p2 p3 p4 p5 vdd_drivers vss npath_drivers
 xbank in out p1 p2 p3 p4 p5 vss npath_bank
 
 * Estimated wire loads, 0.2 fF per um of planned route, in the kit's wiring
