@@ -82,8 +82,9 @@ Switches below their budget
 The input switch was planned at 20 to 30 ohm (28 um) and the output switch
 under 100 ohm (8 um). With that gate load the driver did not reach full swing
 within the pulse. The switches are 20 um (about 35 ohm) and 6 um (about
-120 ohm), which cost no centre gain at tt (the loss went from 1.2 to 0.4 dB
-because the gates now swing fully) and keep 15 dB of rejection.
+120 ohm). In the hand runs this cost no centre gain at tt (the loss went from
+1.2 to 0.4 dB, because the gates swing further), and the present design gives
+a loss of 0.69 dB and 15.1 dB of rejection at tt in the filter bench.
 
 Bench parameter named sgn
 -------------------------
