@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from npath.measure import MeasurementError, envelope, half_difference, read_wrdata
-from npath.post_filter import COLUMNS, GATES, STEP, WINDOW, HOP, fit_frequencies, read_tones
+from npath.measure import MeasurementError
+from npath.post_filter import GATES, output_envelope, read_runs
 
 import matplotlib
 
@@ -41,10 +41,7 @@ def gates_plot(run, tones, path, corner):
 
 
 def settling_plot(pos, neg, tones, path, corner):
-    freqs = fit_frequencies(tones["fc_hz"], tones["f_lo_hz"], tones["f_hi_hz"])
-    time, out = half_difference((pos["time"], pos["v(out)"]), (neg["time"], neg["v(out)"]), STEP)
-    window = max(WINDOW, 1.25 / tones["f_lo_hz"])
-    ends, amplitudes = envelope(time, out, freqs, 0, window, HOP)
+    time, out, ends, amplitudes = output_envelope(tones, pos, neg)
     gain = 20 * np.log10(np.maximum(2 * amplitudes / tones["amplitude_v"], 1e-6))
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
@@ -65,9 +62,7 @@ def main(argv):
     folder, out = Path(argv[1]), Path(argv[2])
     corner = folder.name
     try:
-        tones = read_tones(folder / "tones.txt")
-        pos = read_wrdata(folder / "pos.dat", COLUMNS, min_stop=tones["t_fit_s"] + WINDOW)
-        neg = read_wrdata(folder / "neg.dat", COLUMNS, min_stop=tones["t_fit_s"] + WINDOW)
+        tones, pos, neg = read_runs(folder)
     except MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -67,15 +67,32 @@ def fit_frequencies(fc, f_lo, f_hi):
     return freqs
 
 
-def measure(folder):
+def read_runs(folder):
     folder = Path(folder)
     tones = read_tones(folder / "tones.txt")
+    stop = tones["t_fit_s"] + WINDOW
+    pos = read_wrdata(folder / "pos.dat", COLUMNS, min_stop=stop)
+    neg = read_wrdata(folder / "neg.dat", COLUMNS, min_stop=stop)
+    return tones, pos, neg
+
+
+def output_envelope(tones, pos, neg):
+    """Half difference of the sign pair and the centre tone's sliding-window amplitude."""
+    freqs = fit_frequencies(tones["fc_hz"], tones["f_lo_hz"], tones["f_hi_hz"])
+    time, out = half_difference((pos["time"], pos["v(out)"]), (neg["time"], neg["v(out)"]), STEP)
+
+    # The window must hold more than a period of the lower tone, which at a slow
+    # corner is under 1 GHz.
+    window = max(WINDOW, 1.25 / tones["f_lo_hz"])
+    ends, amplitudes = envelope(time, out, freqs, 0, window, HOP)
+    return time, out, ends, amplitudes
+
+
+def measure(folder):
+    tones, pos, neg = read_runs(folder)
     vdd = tones["vdd"]
     t_fit = tones["t_fit_s"]
     freqs = fit_frequencies(tones["fc_hz"], tones["f_lo_hz"], tones["f_hi_hz"])
-
-    pos = read_wrdata(folder / "pos.dat", COLUMNS, min_stop=t_fit + WINDOW)
-    neg = read_wrdata(folder / "neg.dat", COLUMNS, min_stop=t_fit + WINDOW)
 
     # Enable edge
     enables = crossings(pos["time"], pos["v(en)"], vdd / 2, "rise")
@@ -85,7 +102,7 @@ def measure(folder):
     t_enable = enables[0]
 
     # Tones from the half difference, which cancels what the two runs share
-    time, out = half_difference((pos["time"], pos["v(out)"]), (neg["time"], neg["v(out)"]), STEP)
+    time, out, ends, amplitudes = output_envelope(tones, pos, neg)
     settled = time >= t_fit
     phasors, _ = fit_tones(time[settled], out[settled], freqs)
     centre, lower, upper = np.abs(phasors[:3])
@@ -101,10 +118,6 @@ def measure(folder):
     # Enable settling and ring start-up are judged on their own: a record in
     # which either cannot be decided still gives the other figures, and the
     # undecided one is named on stderr and not printed.
-    # The window must hold more than a period of the lower tone, which at a slow
-    # corner is under 1 GHz.
-    window = max(WINDOW, 1.25 / tones["f_lo_hz"])
-    ends, amplitudes = envelope(time, out, freqs, 0, window, HOP)
     try:
         figures["settle_ns"] = settling_time(ends, amplitudes, centre, t_enable) * 1e9
     except MeasurementError as error:
