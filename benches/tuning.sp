@@ -16,7 +16,7 @@ xload out 0 cap_cmim w=8.1u l=8.1u
 xdut in out en tune vdd 0 npath_filter
 
 .control
-save v(xdut.xcore.t1)
+save v(xdut.xcore.t1) i(vtune)
 let half = @vdd[dc] / 2
 set half = $&half
 
@@ -26,6 +26,8 @@ reset
 tran 1p 6n
 meas tran period_low trig v(xdut.xcore.t1) val=$half rise=3 targ v(xdut.xcore.t1) val=$half rise=8
 set period_low = $&period_low
+meas tran tune_low avg i(vtune) from=3n to=6n
+set tune_low = $&tune_low
 
 * 1.2 V
 alterparam vtune = 1.2
@@ -33,6 +35,8 @@ reset
 tran 1p 6n
 meas tran period_high trig v(xdut.xcore.t1) val=$half rise=3 targ v(xdut.xcore.t1) val=$half rise=8
 set period_high = $&period_high
+meas tran tune_high avg i(vtune) from=3n to=6n
+set tune_high = $&tune_high
 
 * mid tune
 alterparam vtune = 0.95
@@ -40,13 +44,20 @@ reset
 tran 1p 6n
 meas tran period_mid trig v(xdut.xcore.t1) val=$half rise=3 targ v(xdut.xcore.t1) val=$half rise=8
 set period_mid = $&period_mid
+meas tran tune_mid avg i(vtune) from=3n to=6n
+set tune_mid = $&tune_mid
 
 * each run is a plot of its own, so the periods are carried over as variables
 let fc_low_ghz = 5 / $period_low / 1e9
 let fc_high_ghz = 5 / $period_high / 1e9
 let fc_ghz = 5 / $period_mid / 1e9
 let span_pct = 100 * (fc_low_ghz - fc_high_ghz) / fc_ghz
-print fc_low_ghz fc_high_ghz fc_ghz span_pct
+
+* tune-pin current, positive into the pin
+let itune_low_ua = -1e6 * $tune_low
+let itune_mid_ua = -1e6 * $tune_mid
+let itune_high_ua = -1e6 * $tune_high
+print fc_low_ghz fc_high_ghz fc_ghz span_pct itune_low_ua itune_mid_ua itune_high_ua
 .endc
 
 .end

@@ -249,6 +249,32 @@ def _next_after(times, instant):
     return times[index] if index < times.size else None
 
 
+def _widest(time, signal, level):
+    rises = crossings(time, signal, level, "rise")
+    falls = crossings(time, signal, level, "fall")
+    widths = [fall - rise for rise in rises if (fall := _next_after(falls, rise)) is not None]
+    return max(widths) if widths else None
+
+
+def gate_shapes(time, gates, vdd, t_from, threshold=0.25):
+    """Each gate's peak (V) and widest pulse above threshold and above half swing (ps)."""
+    time = np.asarray(time, dtype=float)
+    keep = time >= t_from
+    shapes = []
+    for phase, gate in enumerate(gates, start=1):
+        gate = np.asarray(gate, dtype=float)[keep]
+        low = _widest(time[keep], gate, threshold)
+        half = _widest(time[keep], gate, vdd / 2)
+        if low is None:
+            raise MeasurementError(f"phase {phase} has no complete pulse above {threshold} V")
+        shapes.append({
+            "peak_v": float(gate.max()),
+            "width_low_ps": low * 1e12,
+            "width_half_ps": half * 1e12 if half is not None else 0.0,
+        })
+    return shapes
+
+
 def pulse_timing(time, gates, vdd, t_from, threshold=0.25):
     """Width, handover gap, neighbour overlap, spacing error and period of the five gates, in ps."""
     if len(gates) != 5:
@@ -295,6 +321,9 @@ def pulse_timing(time, gates, vdd, t_from, threshold=0.25):
         if not count:
             raise MeasurementError(f"no handover from phase {phase + 1} to phase {following + 1}")
 
+    # Width above threshold
+    widths_low = [shape["width_low_ps"] for shape in gate_shapes(time, gates, vdd, time[0], threshold)]
+
     # Neighbour overlap above threshold
     overlap = 0.0
     for phase in range(5):
@@ -310,6 +339,7 @@ def pulse_timing(time, gates, vdd, t_from, threshold=0.25):
 
     return {
         "width_ps": max(widths) * 1e12,
+        "width_low_ps": max(widths_low),
         "gap_ps": min(gaps) * 1e12,
         "overlap_ps": overlap * 1e12,
         "spacing_error_ps": max(spacing_errors) * 1e12,

@@ -13,6 +13,7 @@ from npath.measure import (
     envelope,
     first_full_pulse_end,
     fit_tones,
+    gate_shapes,
     half_difference,
     pulse_timing,
     read_wrdata,
@@ -29,7 +30,8 @@ WINDOW = 1.0e-9
 HOP = 25e-12
 
 
-def read_tones(path):
+def read_tones(path, keys=TONE_KEYS):
+    """A 'key value...' file, each key once; every name in keys must be there."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -40,17 +42,18 @@ def read_tones(path):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 2:
+        if len(fields) < 2:
             raise MeasurementError(f"{path}: line {number} is not 'key value'")
-        key, text = fields
+        key, texts = fields[0], fields[1:]
         if key in values:
             raise MeasurementError(f"{path}: key {key} given twice")
         try:
-            values[key] = float(text)
+            numbers = [float(text) for text in texts]
         except ValueError:
-            raise MeasurementError(f"{path}: {key} has an unparsable value {text!r}") from None
+            raise MeasurementError(f"{path}: {key} has an unparsable value {' '.join(texts)!r}") from None
+        values[key] = numbers[0] if len(numbers) == 1 else numbers
 
-    missing = [key for key in TONE_KEYS if key not in values]
+    missing = [key for key in keys if key not in values]
     if missing:
         raise MeasurementError(f"{path}: missing {', '.join(missing)}")
     return values
@@ -137,10 +140,15 @@ def measure(folder):
     ]
     figures["power_mw"] = sum(powers) / 2
 
-    # Gate timing
-    figures.update(pulse_timing(pos["time"], [pos[gate] for gate in GATES], vdd, t_fit))
-    late = pos["time"] >= t_fit
-    figures["swing_v"] = min(pos[gate][late].max() for gate in GATES)
+    # Gate timing and shape
+    gates = [pos[gate] for gate in GATES]
+    figures.update(pulse_timing(pos["time"], gates, vdd, t_fit))
+    shapes = gate_shapes(pos["time"], gates, vdd, t_fit)
+    figures["swing_v"] = min(shape["peak_v"] for shape in shapes)
+    for phase, shape in enumerate(shapes, start=1):
+        figures[f"peak{phase}_v"] = shape["peak_v"]
+        figures[f"width_low{phase}_ps"] = shape["width_low_ps"]
+        figures[f"width_half{phase}_ps"] = shape["width_half_ps"]
 
     for name, value in figures.items():
         if not np.isfinite(value):

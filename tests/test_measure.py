@@ -16,6 +16,7 @@ from npath.measure import (
     envelope,
     first_full_pulse_end,
     fit_tones,
+    gate_shapes,
     half_difference,
     pulse_timing,
     read_wrdata,
@@ -166,6 +167,7 @@ def test_pulse_timing(gap, shift):
     gates = ring(time, PERIOD, width, EDGE, PERIOD / 2, 11, shifts=(0, 0, shift, 0, 0))
     timing = pulse_timing(time, gates, VDD, 2 * PERIOD)
     assert timing["width_ps"] == pytest.approx(width * 1e12, abs=1e-3)
+    assert timing["width_low_ps"] == pytest.approx((width + EDGE_OVERLAP) * 1e12, abs=1e-3)
     assert timing["gap_ps"] == pytest.approx((gap - shift) * 1e12, abs=1e-3)
     assert timing["overlap_ps"] == pytest.approx(max(0.0, EDGE_OVERLAP - gap + shift) * 1e12, abs=1e-3)
     assert timing["spacing_error_ps"] == pytest.approx(shift * 1e12, abs=1e-3)
@@ -178,6 +180,31 @@ def test_pulse_timing_swapped_phases():
     gates[1], gates[2] = gates[2], gates[1]
     timing = pulse_timing(time, gates, VDD, 2 * PERIOD)
     assert timing["spacing_error_ps"] > 0.9 * PERIOD / 5 * 1e12
+
+
+@pytest.mark.parametrize("low_phase", [1, 3])
+def test_gate_shapes_each_gate(low_phase):
+    time = random_grid(12 * PERIOD, 0.3e-12, 6)
+    gates = ring(time, PERIOD, 40e-12, EDGE, PERIOD / 2, 11)
+    gates[low_phase] = 0.8 * gates[low_phase]
+    shapes = gate_shapes(time, gates, VDD, 2 * PERIOD)
+    for phase, shape in enumerate(shapes):
+        scale = 0.8 if phase == low_phase else 1.0
+        top = 40e-12 - EDGE
+        assert shape["peak_v"] == pytest.approx(scale * VDD, abs=1e-6)
+        assert shape["width_low_ps"] == pytest.approx(
+            (top + 2 * EDGE * (1 - 0.25 / (scale * VDD))) * 1e12, abs=1e-3)
+        assert shape["width_half_ps"] == pytest.approx(
+            (top + 2 * EDGE * (1 - 0.5 / scale)) * 1e12, abs=1e-3)
+    assert min(range(5), key=lambda phase: shapes[phase]["peak_v"]) == low_phase
+
+
+def test_gate_shapes_no_pulse():
+    time = random_grid(12 * PERIOD, 0.3e-12, 7)
+    gates = ring(time, PERIOD, 40e-12, EDGE, PERIOD / 2, 11)
+    gates[2] = 0.15 * gates[2]
+    with pytest.raises(MeasurementError, match="phase 3 has no complete pulse"):
+        gate_shapes(time, gates, VDD, 2 * PERIOD)
 
 
 def test_first_full_pulse_end():
@@ -253,8 +280,10 @@ SUPPLY = {"pos": -5.0e-3, "neg": -5.5e-3}
 SETTLE = 1e-9 * math.log((math.e - 1) / (1 - 10 ** (-1 / 20)))
 
 FIGURES = ["gain_db", "loss_db", "reject_lo_db", "reject_hi_db", "reject_db", "settle_ns",
-           "start_ns", "power_mw", "width_ps", "gap_ps", "overlap_ps", "spacing_error_ps",
-           "period_ps", "swing_v"]
+           "start_ns", "power_mw", "width_ps", "width_low_ps", "gap_ps", "overlap_ps",
+           "spacing_error_ps", "period_ps", "swing_v"]
+FIGURES += [f"{name}{phase}_{unit}" for phase in range(1, 6)
+            for name, unit in (("peak", "v"), ("width_low", "ps"), ("width_half", "ps"))]
 
 
 def write_bench(folder, lower=0.05, upper=0.08, swing=1.0, centre=CENTRE):
@@ -299,11 +328,15 @@ def expected(lower, upper):
         "start_ns": (RING_DELAY + PERIOD + WIDTH + 0.4 * EDGE) * 1e9,
         "power_mw": power,
         "width_ps": WIDTH * 1e12,
+        "width_low_ps": (WIDTH + EDGE_OVERLAP) * 1e12,
         "gap_ps": (GAP - SHIFT) * 1e12,
         "overlap_ps": (EDGE_OVERLAP - GAP + SHIFT) * 1e12,
         "spacing_error_ps": SHIFT * 1e12,
         "period_ps": PERIOD * 1e12,
         "swing_v": VDD,
+        **{f"peak{phase}_v": VDD for phase in range(1, 6)},
+        **{f"width_low{phase}_ps": (WIDTH + EDGE_OVERLAP) * 1e12 for phase in range(1, 6)},
+        **{f"width_half{phase}_ps": WIDTH * 1e12 for phase in range(1, 6)},
     }
 
 
@@ -324,7 +357,7 @@ def test_post_filter_figures(bench):
     result = run_post(bench)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert all(re.fullmatch(r"[a-z_]+ = \S+", line) for line in lines)
+    assert all(re.fullmatch(r"[a-z_0-9]+ = \S+", line) for line in lines)
     figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
     assert list(figures) == FIGURES
 
@@ -398,3 +431,72 @@ def test_plots_from_bench(bench, tmp_path):
 def test_plots_missing_run(tmp_path):
     from npath import plots
     assert plots.main(["plots", str(tmp_path), str(tmp_path / "out")]) == 1
+
+
+# Bandwidth bench
+
+OFFSETS = [0, -0.08e9, 0.16e9, -0.24e9, 0.32e9, -0.40e9, 0.48e9, -0.56e9, 0.62e9]
+POLE = 0.25e9
+DELAY = 0.4e-9
+TONE = 0.011
+
+
+def response(offset, pole=POLE):
+    return 0.9 * np.exp(-2j * np.pi * offset * DELAY) / (1 + 1j * offset / pole)
+
+
+def write_bandwidth(folder, offsets=OFFSETS, centre=3.47e9, pole=POLE):
+    lines = [f"fc_hz {centre!r}", f"amplitude_v {TONE!r}", "t_fit_s 7e-9",
+             "offsets_hz " + " ".join(f"{offset:.6g}" for offset in offsets)]
+    (folder / "tones.txt").write_text("\n".join(lines) + "\n")
+    for seed, (run, sign) in enumerate((("pos", 1), ("neg", -1))):
+        time = random_grid(27e-9, 1e-12, 10 + seed)
+        out = 0.4 + 0.2 * np.cos(2 * np.pi * centre * time)
+        for offset in offsets:
+            gain = response(offset, pole)
+            # half the open-circuit sine, through the gain
+            phasor = -1j * TONE * gain / 2
+            out = out + sign * np.real(phasor * np.exp(2j * np.pi * (centre + offset) * time))
+        np.savetxt(folder / f"{run}.dat", np.column_stack([time, out]), fmt="% .10e",
+                   header="time v(out)", comments="")
+
+
+def test_bandwidth_single_pole(tmp_path):
+    from npath import post_bandwidth
+    write_bandwidth(tmp_path)
+    figures = post_bandwidth.measure(tmp_path)
+    assert figures["gain_db"] == pytest.approx(db(0.9), abs=0.01)
+    assert figures["bw_lo_ghz"] == pytest.approx(-POLE / 1e9, abs=0.015)
+    assert figures["bw_hi_ghz"] == pytest.approx(POLE / 1e9, abs=0.015)
+    assert figures["bw_ghz"] == pytest.approx(2 * POLE / 1e9, abs=0.02)
+
+    # the delay between the centre tone and the one at -80 MHz
+    step = np.angle(response(0)) - np.angle(response(-0.08e9))
+    assert figures["gd_centre_ps"] == pytest.approx(-step / (2 * np.pi * 0.08e9) * 1e12, abs=0.5)
+    assert figures["gd_centre_ps"] > DELAY * 1e12
+    assert figures["gd_variation_ps"] > 0
+
+
+def test_bandwidth_too_flat(tmp_path):
+    from npath import post_bandwidth
+    write_bandwidth(tmp_path, pole=2e9)
+    with pytest.raises(MeasurementError, match="does not fall 3 dB"):
+        post_bandwidth.measure(tmp_path)
+
+
+def test_bandwidth_missing_and_garbled(tmp_path):
+    from npath import post_bandwidth
+    write_bandwidth(tmp_path)
+    (tmp_path / "neg.dat").unlink()
+    with pytest.raises(MeasurementError, match="neg.dat"):
+        post_bandwidth.measure(tmp_path)
+
+    write_bandwidth(tmp_path)
+    text = (tmp_path / "tones.txt").read_text().replace("offsets_hz", "offsets")
+    (tmp_path / "tones.txt").write_text(text)
+    with pytest.raises(MeasurementError, match="offsets_hz"):
+        post_bandwidth.measure(tmp_path)
+
+    write_bandwidth(tmp_path, offsets=[0.1e9, 0.2e9, -0.3e9, 0.4e9, -0.5e9])
+    with pytest.raises(MeasurementError, match="no tone at the centre"):
+        post_bandwidth.measure(tmp_path)
