@@ -38,8 +38,8 @@ C {iopin.sym} -200 -100 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -200 -70 0 0 {name=p12 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mp1
 l=0.13u
-w=18u
-ng=9
+w=16u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -48,11 +48,11 @@ C {lab_pin.sym} 20 -250 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -150 0 1 {name=l2 lab=p1}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=q1}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
-T {full swing into the 40 fF
+T {full swing into the 25 fF
 switch gates within the pulse} -40 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mn1
 l=0.13u
-w=7u
+w=6u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -65,8 +65,8 @@ C {lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
 T {pulse end} -40 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -200 0 0 {name=Mp2
 l=0.13u
-w=18u
-ng=9
+w=16u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -77,7 +77,7 @@ C {lab_pin.sym} 260 -200 0 0 {name=l11 lab=q2}
 C {lab_pin.sym} 300 -200 0 1 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=Mn2
 l=0.13u
-w=7u
+w=6u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -89,8 +89,8 @@ C {lab_pin.sym} 260 0 0 0 {name=l15 lab=q2}
 C {lab_pin.sym} 300 0 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -200 0 0 {name=Mp3
 l=0.13u
-w=18u
-ng=9
+w=16u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -101,7 +101,7 @@ C {lab_pin.sym} 540 -200 0 0 {name=l19 lab=q3}
 C {lab_pin.sym} 580 -200 0 1 {name=l20 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=Mn3
 l=0.13u
-w=7u
+w=6u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -113,8 +113,8 @@ C {lab_pin.sym} 540 0 0 0 {name=l23 lab=q3}
 C {lab_pin.sym} 580 0 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 -200 0 0 {name=Mp4
 l=0.13u
-w=18u
-ng=9
+w=16u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -125,7 +125,7 @@ C {lab_pin.sym} 820 -200 0 0 {name=l27 lab=q4}
 C {lab_pin.sym} 860 -200 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=Mn4
 l=0.13u
-w=7u
+w=6u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -137,8 +137,8 @@ C {lab_pin.sym} 820 0 0 0 {name=l31 lab=q4}
 C {lab_pin.sym} 860 0 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -200 0 0 {name=Mp5
 l=0.13u
-w=18u
-ng=9
+w=16u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1100 -200 0 0 {name=l35 lab=q5}
 C {lab_pin.sym} 1140 -200 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 0 0 0 {name=Mn5
 l=0.13u
-w=7u
+w=6u
 ng=2
 m=1
 model=sg13_lv_nmos

@@ -19,7 +19,7 @@ C {iopin.sym} -200 -310 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -280 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mpa
 l=0.13u
-w=8u
+w=7u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -33,7 +33,7 @@ T {pulse end, strong so q rises
 before the pulse widens} -40 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -200 0 0 {name=Mpb
 l=0.13u
-w=8u
+w=7u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -45,7 +45,7 @@ C {lab_pin.sym} 260 -200 0 0 {name=l7 lab=y}
 C {lab_pin.sym} 300 -200 0 1 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 0 0 0 {name=Mna
 l=0.13u
-w=14u
+w=12u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -59,7 +59,7 @@ T {stacked pull-down, 2x
 to start the pulse fast} 240 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 200 0 0 {name=Mnb
 l=0.13u
-w=14u
+w=12u
 ng=2
 m=1
 model=sg13_lv_nmos

@@ -19,8 +19,8 @@ C {iopin.sym} -200 -310 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -280 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mp1
 l=0.13u
-w=3u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -29,12 +29,12 @@ C {lab_pin.sym} 20 -250 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -150 0 1 {name=l2 lab=sleep}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=en}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
-T {input buffer, sleep
-high while en is low} -40 -130 0 0 0.2 0.2 {}
+T {input buffer, sleep high while en is low,
+its fall sized for a fast enable} -40 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mn1
 l=0.13u
-w=2u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -45,8 +45,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l7 lab=en}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -200 0 0 {name=Mp2
 l=0.13u
-w=3u
-ng=1
+w=12u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -55,12 +55,12 @@ C {lab_pin.sym} 300 -250 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 300 -150 0 1 {name=l10 lab=en_ring}
 C {lab_pin.sym} 260 -200 0 0 {name=l11 lab=sleep}
 C {lab_pin.sym} 300 -200 0 1 {name=l12 lab=vdd}
-T {drives the ring NAND's
-enable inputs} 240 -130 0 0 0.2 0.2 {}
+T {drives the ring NAND's enable inputs,
+a strong rise so the ring starts at once} 240 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=Mn2
 l=0.13u
-w=2u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

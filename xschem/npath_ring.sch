@@ -43,7 +43,7 @@ T {enable NAND} 20 -340 0 0 0.3 0.3 {}
 T {inverter stages 2 to 5} 520 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mp1a
 l=0.13u
-w=12u
+w=10.2u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -56,7 +56,7 @@ C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=tune}
 T {NAND pull-up for enable} -40 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -200 0 0 {name=Mp1b
 l=0.13u
-w=12u
+w=10.2u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -70,7 +70,7 @@ T {NAND pull-up,
 same as the inverters'} 200 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 0 {name=Mn1a
 l=0.13u
-w=14u
+w=11.9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -84,7 +84,7 @@ T {NAND stack, 1.75x the inverter
 NMOS to match its delay} 200 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 200 0 0 {name=Mn1b
 l=0.13u
-w=14u
+w=11.9u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -97,7 +97,7 @@ C {lab_pin.sym} 140 200 0 1 {name=l16 lab=vss}
 T {NAND stack, enable at the bottom} 200 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -200 0 0 {name=Mp2
 l=0.13u
-w=12u
+w=10.2u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -107,11 +107,11 @@ C {lab_pin.sym} 540 -250 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 540 -150 0 1 {name=l18 lab=t2}
 C {lab_pin.sym} 500 -200 0 0 {name=l19 lab=t1}
 C {lab_pin.sym} 540 -200 0 1 {name=l20 lab=tune}
-T {well on tune
-sets the pull-up} 480 -130 0 0 0.2 0.2 {}
+T {well on tune sets the pull-up,
+width sets 3.5 GHz once drawn} 480 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Mn2
 l=0.13u
-w=8u
+w=6.8u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -125,7 +125,7 @@ T {two fingers halve
 the drain load} 480 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=Mp3
 l=0.13u
-w=12u
+w=10.2u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -137,7 +137,7 @@ C {lab_pin.sym} 780 -200 0 0 {name=l27 lab=t2}
 C {lab_pin.sym} 820 -200 0 1 {name=l28 lab=tune}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=Mn3
 l=0.13u
-w=8u
+w=6.8u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -149,7 +149,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l31 lab=t2}
 C {lab_pin.sym} 820 0 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -200 0 0 {name=Mp4
 l=0.13u
-w=12u
+w=10.2u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -161,7 +161,7 @@ C {lab_pin.sym} 1060 -200 0 0 {name=l35 lab=t3}
 C {lab_pin.sym} 1100 -200 0 1 {name=l36 lab=tune}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=Mn4
 l=0.13u
-w=8u
+w=6.8u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1060 0 0 0 {name=l39 lab=t3}
 C {lab_pin.sym} 1100 0 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -200 0 0 {name=Mp5
 l=0.13u
-w=12u
+w=10.2u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -185,7 +185,7 @@ C {lab_pin.sym} 1340 -200 0 0 {name=l43 lab=t4}
 C {lab_pin.sym} 1380 -200 0 1 {name=l44 lab=tune}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 0 0 0 {name=Mn5
 l=0.13u
-w=8u
+w=6.8u
 ng=2
 m=1
 model=sg13_lv_nmos
