@@ -4,15 +4,22 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := npath_bank npath_ring npath_pulses npath_drivers npath_powerdown
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(LEAVES:%=build/layout/%.gds)
 BENCH ?= filter
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist sim test power plots clean
+.PHONY: all netlist layout sim test power plots bandwidth crossings clean
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/npath_core.spice
+
+# The core's schematic for LVS and simulation: its own connectivity and the
+# leaves below it.
+build/netlist/npath_core.spice: spice/npath_core.spice $(NETLISTS)
+	cat $^ > $@
 
 # xschem finds the child symbols from the folder it runs in. The undo setting
 # keeps parallel runs from sharing a file under HOME.
@@ -23,21 +30,45 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	  -o $(abspath $(@D)) $*.sch > $(abspath $(@D))/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-sim: netlist
+# Layout: each leaf's Magic script draws its cell and writes .mag and .gds
+# into build/layout. Magic runs in that folder so its files stay there.
+layout: $(LAYOUTS) build/layout/npath_core.gds
+
+# The core reads the leaves' .mag files from build/layout
+build/layout/npath_core.gds: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
+	  < /dev/null > $*.log 2>&1
+	python3 layout/extblock.py $@
+	@test -s $@ || { echo "no $@, see build/layout/$*.log"; exit 1; }
+
+sim: netlist layout
 	signoff sim signoff/npath.toml $(BENCH) --corner $(CORNER)
 
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	signoff run signoff/npath.toml
 
-# Plots for the documents, from the filter bench at one corner
-plots:
+# Plots for the documents: the filter bench at one corner, and the core as
+# drawn
+plots: layout
 	$(MAKE) sim BENCH=filter CORNER=$(CORNER)
 	$(PYTHON) -m npath.plots build/signoff/npath.sim.filter/spec/filter/$(CORNER) doc
+	$(PYTHON) layout/picture.py build/layout/npath_core.gds doc/core_layout.png
 
 clean:
 	rm -rf build
 
 # Power of each block at one corner (outside CI)
-power: netlist
+power: netlist layout
 	signoff sim signoff/npath.toml power --corner $(CORNER) --out build/signoff/power_$(CORNER)
+
+# -3 dB band and group delay from nine tones at one corner (outside CI)
+bandwidth: netlist layout
+	signoff sim signoff/npath.toml bandwidth --corner $(CORNER) --samples 0 --out build/signoff/bandwidth_$(CORNER)
+
+# Each leaf's block bench at the crossings of the corners (outside CI)
+crossings: netlist layout
+	signoff run crossings/npath_crossings.toml --only spec

@@ -1,0 +1,434 @@
+# npath_pulses: five tap inverters, an equal-length crossbar on u, and five
+# columns of x inverter, pulse gate and NOR
+
+# Device sizes (um, total width of two fingers)
+set length 0.13
+set fingers 2
+set tap_pu_w 6.0
+set tap_nu_w 4.0
+set tap_px_w 7.5
+set tap_nx_w 5.0
+set tap_pa_w 8.0
+set tap_pb_w 8.0
+set tap_na_w 3.0
+set tap_nb_w 3.0
+set gate_pa_w 7.0
+set gate_pb_w 7.0
+set gate_na_w 12.0
+set gate_nb_w 12.0
+
+# Floorplan (um). Column k is centred on its gate at x = pitch * k. Tap
+# inverter j sits halfway between the two columns that its u feeds, at
+# tap_x0 + tap_pitch * j.
+set pitch 30.0
+set tap_x0 45.0
+set tap_pitch 15.0
+set rail 1.0
+set band 1.2
+set gate_half 1.1
+set input_tap 1.05
+set jog 1.0
+set nor_column 2.2
+set t_tap 0.9
+set u_tap 0.85
+set track_pitch 1.4
+set wire 0.2
+set via 0.2
+
+# Taps feeding each gate: q_k = NAND(x_a, y_b)
+set gate_x {1 3 5 2 4}
+set gate_y {2 4 1 3 5}
+
+# Crossbar rows, bottom to top. Each u track runs between two neighbours
+# that span its whole length: u1 to u3 share one x range, u4 and u5 another,
+# and sleep and the vss rows run the full width.
+set rows {vss u1 u2 u3 sleep u4 u5 vss}
+set groups {u1 a u2 a u3 a u4 b u5 b}
+
+# Kit generator geometry for two fingers: strips at 0 and +-strip_dx, and
+# with the gate row on one side the device centre sits contact_shift off
+# the middle of the diffusion, away from the gate row.
+set strip_dx [expr {$length + 0.38}]
+set contact_shift 0.095
+
+proc um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Wires run 0.15 past their end points, which gives a via there its end
+# enclosure.
+proc hwire {layer y x1 x2} {
+    set half [expr {$::wire / 2.0}]
+    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + 0.15}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2} {
+    set half [expr {$::wire / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
+}
+
+proc cut {layer x y} {
+    set half [expr {$::via / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A vertical on Metal3 landing on a Metal1 gate pad through Metal2
+proc landing {x y} {
+    pad metal2 $x $y 0.2
+    cut via1 $x $y
+    cut via2 $x $y
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# Kit devices, each drawn into a cell named after this block
+proc device {name gencell args} {
+    set parameters [magic::gencell_defaults $gencell sg13g2 [dict create {*}$args]]
+    cellname create $name
+    pushstack $name
+    sg13g2::${gencell}_draw $parameters
+    property library sg13g2
+    property gencell $gencell
+    property parameters $parameters
+    popstack
+    return $name
+}
+
+proc place {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+# NMOS with its gate row on top and the diffusion top at y, PMOS with its
+# gate row below and the diffusion bottom at y
+proc nmos {kind name x top} {
+    set w $::width($kind)
+    place $::cell($kind) $name $x [expr {$top - $w / 2.0 + $::contact_shift}]
+}
+
+proc pmos {kind name x bottom} {
+    set w $::width($kind)
+    place $::cell($kind) $name $x [expr {$bottom + $w / 2.0 - $::contact_shift}]
+}
+
+# Gate bars of the NMOS (top) and PMOS (bottom) of one column, joined by a
+# Metal1 pad from x1 to x2
+proc gate_pad {x1 x2 ntop pbottom} {
+    rect metal1 $x1 [expr {$ntop + 0.14}] $x2 [expr {$pbottom - 0.14}]
+}
+
+# Outer strips of a device to a rail on Metal1
+proc strips_down {x bottom rail_top} {
+    foreach xs [list [expr {$x - $::strip_dx}] [expr {$x + $::strip_dx}]] {
+        rect metal1 [expr {$xs - 0.13}] $rail_top [expr {$xs + 0.13}] [expr {$bottom + 0.1}]
+    }
+}
+
+proc strips_up {x top rail_bottom} {
+    foreach xs [list [expr {$x - $::strip_dx}] [expr {$x + $::strip_dx}]] {
+        rect metal1 [expr {$xs - 0.13}] [expr {$top - 0.1}] [expr {$xs + 0.13}] $rail_bottom
+    }
+}
+
+# Rail over a tap row
+proc rail {y1 y2 x1 x2 kind} {
+    rect metal1 $x1 $y1 $x2 $y2
+    set ym [expr {($y1 + $y2) / 2.0}]
+    if {$kind eq "p"} {
+        rect psubdiff [expr {$x1 + 0.4}] [expr {$ym - 0.15}] [expr {$x2 - 0.4}] [expr {$ym + 0.15}]
+        rect psubdiffcont [expr {$x1 + 0.47}] [expr {$ym - 0.08}] [expr {$x2 - 0.47}] [expr {$ym + 0.08}]
+    } else {
+        rect nsubdiff [expr {$x1 + 0.7}] [expr {$ym - 0.15}] [expr {$x2 - 0.7}] [expr {$ym + 0.15}]
+        rect nsubdiffcont [expr {$x1 + 0.77}] [expr {$ym - 0.08}] [expr {$x2 - 0.77}] [expr {$ym + 0.08}]
+    }
+}
+
+# Metal2 strap between rails, with a Via1 array on each
+proc strap {x y1 y2 ends} {
+    rect metal2 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
+    foreach {r1 r2} $ends {
+        rect via1 [expr {$x - 0.4}] [expr {$r1 + 0.15}] [expr {$x + 0.4}] [expr {$r2 - 0.15}]
+    }
+}
+
+# Magic would read back files of an earlier run from the shared build folder
+# and draw over them, so this block's own cells start from nothing.
+foreach file [glob -nocomplain npath_pulses.mag npath_pulses_*.mag] {
+    file delete $file
+}
+
+drc off
+snap internal
+units microns
+
+set nmos_args [list l $length nf $fingers guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0]
+set pmos_args [list l $length nf $fingers guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 topc 0 botc 1]
+foreach {name type w} [list \
+        pu pmos $tap_pu_w nu nmos $tap_nu_w px pmos $tap_px_w nx nmos $tap_nx_w \
+        pa pmos $tap_pa_w pb pmos $tap_pb_w na nmos $tap_na_w nb nmos $tap_nb_w \
+        gpa pmos $gate_pa_w gpb pmos $gate_pb_w gna nmos $gate_na_w gnb nmos $gate_nb_w] {
+    set finger_w [expr {double($w) / $fingers}]
+    set width($name) $finger_w
+    set cell($name) [device npath_pulses_$name sg13_lv_$type w $finger_w {*}[set ${type}_args]]
+}
+load npath_pulses
+catch {cellname delete "(UNNAMED)"}
+
+# Vertical plan, bottom to top: vss rail, tap inverters, vdd rail,
+# crossbar, vss rail, column NMOS, column PMOS, vdd rail
+set left [expr {$pitch / 2.0}]
+set right [expr {$pitch * 5.5}]
+set tap_ntop [expr {$rail + 0.4 + $width(nu)}]
+set tap_pbottom [expr {$tap_ntop + $band}]
+set tap_vdd [expr {$tap_pbottom + $width(pu) + 0.45}]
+set tap_mid [expr {$tap_ntop + $band / 2.0}]
+
+set cross_bottom [expr {$tap_vdd + $rail}]
+set row_y [dict create]
+for {set i 0} {$i < [llength $rows]} {incr i} {
+    dict set row_y $i [expr {$cross_bottom + 0.7 + $i * $track_pitch}]
+}
+set cross_top [expr {[dict get $row_y [expr {[llength $rows] - 1}]] + 0.7}]
+
+set col_vss $cross_top
+set col_ntop [expr {$col_vss + $rail + 0.4 \
+    + max($width(nx), $width(gna), $width(gnb), $width(na), $width(nb))}]
+set col_pbottom [expr {$col_ntop + $band}]
+set col_vdd [expr {$col_pbottom + 0.45 \
+    + max($width(px), $width(gpa), $width(gpb), $width(pa), $width(pb))}]
+set height [expr {$col_vdd + $rail}]
+set col_mid [expr {$col_ntop + $band / 2.0}]
+set nvia [expr {$col_ntop - 0.22}]
+set pvia [expr {$col_pbottom + 0.22}]
+set mvia [expr {$col_pbottom + 0.82}]
+
+# Rails, wells and the straps that join the two of each supply at both ends
+rail 0 $rail $left $right p
+rail $tap_vdd $cross_bottom $left $right n
+rail $col_vss [expr {$col_vss + $rail}] $left $right p
+rail $col_vdd $height $left $right n
+rect nwell [expr {$left + 0.4}] [expr {$tap_pbottom - 0.4}] [expr {$right - 0.4}] \
+    [expr {$tap_vdd + $rail / 2.0 + 0.45}]
+rect nwell [expr {$left + 0.4}] [expr {$col_pbottom - 0.4}] [expr {$right - 0.4}] \
+    [expr {$col_vdd + $rail / 2.0 + 0.45}]
+set vss_strap [list [expr {$left + 1.5}] [expr {$right - 1.5}]]
+set vdd_strap [list [expr {$left + 3.0}] [expr {$right - 3.0}]]
+foreach x $vss_strap {
+    strap $x 0 [expr {$col_vss + $rail}] [list 0 $rail $col_vss [expr {$col_vss + $rail}]]
+}
+foreach x $vdd_strap {
+    strap $x $tap_vdd $height [list $tap_vdd $cross_bottom $col_vdd $height]
+}
+
+# Tap inverters, t in on the left from the bottom edge, u up on Metal2
+# and then Metal3 through the whole crossbar
+set u_riser [dict create]
+for {set j 1} {$j <= 5} {incr j} {
+    set x [expr {$tap_x0 + $tap_pitch * $j}]
+    nmos nu b${j}_mnu $x $tap_ntop
+    pmos pu b${j}_mpu $x $tap_pbottom
+    strips_down $x [expr {$tap_ntop - $width(nu)}] $rail
+    strips_up $x [expr {$tap_pbottom + $width(pu)}] $tap_vdd
+
+    set xt [expr {$x - $t_tap}]
+    gate_pad [expr {$xt - 0.15}] [expr {$x + $strip_dx}] $tap_ntop $tap_pbottom
+    vwire metal2 $xt 0.15 $tap_mid
+    cut via1 $xt $tap_mid
+
+    cut via1 $x [expr {$tap_ntop - 0.22}]
+    cut via1 $x [expr {$tap_pbottom + 0.22}]
+    vwire metal2 $x [expr {$tap_ntop - 0.22}] [expr {$cross_bottom + 0.2}]
+    cut via2 $x [expr {$cross_bottom + 0.2}]
+    vwire metal3 $x [expr {$cross_bottom + 0.2}] $cross_top
+
+    dict set u_riser $j $x
+    pin t$j metal2 [expr {$xt - 0.1}] 0 [expr {$xt + 0.1}] 0.2 $j
+    puts [format "port t$j metal2 x %.3f y 0" $xt]
+}
+
+# Columns. From the left: the x inverter, the gate's x half (Mna, Mpa), its
+# y half (Mnb, Mpb), the NOR's u half (Mna, Mpb) and its sleep half (Mnb,
+# Mpa). x and y leave their drains on mirrored Metal2 jogs of one length,
+# so both gate inputs see the same wire. In the NOR the series node m is
+# the middle strip of both PMOS, and y the middle strip of both NMOS and
+# the outer strips of Mpb.
+set u_drops [dict create]
+set sleep_drops [list]
+for {set k 1} {$k <= 5} {incr k} {
+    set xc [expr {$pitch * $k}]
+    set cx [expr {$xc - $gate_half}]
+    set cy [expr {$xc + $gate_half}]
+    set xin [expr {$cx - $input_tap}]
+    set yin [expr {$cy + $input_tap}]
+    set cinv [expr {$xin - $jog}]
+    set cnor [expr {$yin + $jog + $strip_dx}]
+    set csleep [expr {$cnor + $nor_column}]
+
+    nmos nx c${k}_inv_mnx $cinv $col_ntop
+    pmos px c${k}_inv_mpx $cinv $col_pbottom
+    nmos gna c${k}_gate_mna $cx $col_ntop
+    pmos gpa c${k}_gate_mpa $cx $col_pbottom
+    nmos gnb c${k}_gate_mnb $cy $col_ntop
+    pmos gpb c${k}_gate_mpb $cy $col_pbottom
+    nmos na c${k}_nor_mna $cnor $col_ntop
+    pmos pb c${k}_nor_mpb $cnor $col_pbottom
+    nmos nb c${k}_nor_mnb $csleep $col_ntop
+    pmos pa c${k}_nor_mpa $csleep $col_pbottom
+
+    # Sources to the rails
+    set rail_top [expr {$col_vss + $rail}]
+    foreach {x kind} [list $cinv nx $cy gnb $cnor na $csleep nb] {
+        strips_down $x [expr {$col_ntop - $width($kind)}] $rail_top
+    }
+    foreach {x kind} [list $cinv px $cx gpa $cy gpb $csleep pa] {
+        strips_up $x [expr {$col_pbottom + $width($kind)}] $col_vdd
+    }
+
+    # Gate pads, with the u and sleep landings from the crossbar
+    set uinv [expr {$cinv - $u_tap}]
+    set unor [expr {$cnor + 0.2}]
+    gate_pad [expr {$uinv - 0.25}] [expr {$cinv + $strip_dx}] $col_ntop $col_pbottom
+    gate_pad [expr {$xin - 0.15}] [expr {$cx + $strip_dx}] $col_ntop $col_pbottom
+    gate_pad [expr {$cy - $strip_dx}] [expr {$yin + 0.15}] $col_ntop $col_pbottom
+    gate_pad [expr {$cnor - $strip_dx}] [expr {$cnor + $strip_dx}] $col_ntop $col_pbottom
+    gate_pad [expr {$csleep - $strip_dx}] [expr {$csleep + $strip_dx}] $col_ntop $col_pbottom
+    foreach x [list $uinv $unor $csleep] {
+        landing $x $col_mid
+        vwire metal3 $x $cross_bottom $col_mid
+    }
+
+    # x: inverter drains, then right to the gate
+    cut via1 $cinv $nvia
+    cut via1 $cinv $pvia
+    vwire metal2 $cinv $nvia $pvia
+    hwire metal2 $col_mid $cinv $xin
+    cut via1 $xin $col_mid
+
+    # y: NOR drains, then left to the gate
+    set xy [expr {$cnor - $strip_dx}]
+    cut via1 $cnor $nvia
+    cut via1 $csleep $nvia
+    hwire metal2 $nvia $xy $csleep
+    cut via1 $xy $pvia
+    cut via1 [expr {$cnor + $strip_dx}] $pvia
+    hwire metal2 $pvia $xy [expr {$cnor + $strip_dx}]
+    vwire metal2 $xy $nvia $pvia
+    hwire metal2 $col_mid $xy $yin
+    cut via1 $yin $col_mid
+
+    # m of the NOR: the PMOS middle strips
+    cut via1 $cnor $mvia
+    cut via1 $csleep $mvia
+    hwire metal2 $mvia $cnor $csleep
+
+    # m of the gate: outer strips of Mna to the middle of Mnb, low on the NMOS
+    set ym [expr {$col_ntop - $width(gna) + 0.22}]
+    foreach x [list [expr {$cx - $strip_dx}] [expr {$cx + $strip_dx}] $cy] {
+        cut via1 $x $ym
+    }
+    hwire metal2 $ym [expr {$cx - $strip_dx}] $cy
+
+    # q: Mna drain up to the PMOS drains, then up to the top edge
+    cut via1 $cx $nvia
+    cut via1 $cx $pvia
+    cut via1 $cy $pvia
+    vwire metal2 $cx $nvia $pvia
+    hwire metal2 $pvia $cx $cy
+    rect metal2 [expr {$xc - 0.15}] [expr {$pvia - 0.1}] [expr {$xc + 0.15}] $height
+
+    set a [lindex $gate_x [expr {$k - 1}]]
+    set b [lindex $gate_y [expr {$k - 1}]]
+    dict lappend u_drops $a $uinv
+    dict lappend u_drops $b $unor
+    lappend sleep_drops $csleep
+    pin q$k metal2 [expr {$xc - 0.15}] [expr {$height - 0.2}] [expr {$xc + 0.15}] $height [expr {6 + $k}]
+    puts [format "port q$k metal2 x %.3f y %.3f" $xc $height]
+}
+
+# Crossbar on Metal4. Every u has the same three Metal3 verticals through
+# the whole crossbar (one up from its tap inverter, one down to each of its
+# two columns) and a track of one length, so every tap carries the same
+# load. The spare length of a track is a stub at its ends.
+set extent [dict create]
+foreach {name group} $groups {
+    set j [string range $name 1 end]
+    set xs [concat [dict get $u_drops $j] [dict get $u_riser $j]]
+    set lo [tcl::mathfunc::min {*}$xs]
+    set hi [tcl::mathfunc::max {*}$xs]
+    if {[dict exists $extent $group]} {
+        lassign [dict get $extent $group] glo ghi
+        set lo [expr {min($lo, $glo)}]
+        set hi [expr {max($hi, $ghi)}]
+    }
+    dict set extent $group [list $lo $hi]
+}
+set run 0
+dict for {group range} $extent {
+    lassign $range lo hi
+    set run [expr {max($run, $hi - $lo)}]
+}
+set sleep_via [expr {$left + 0.35}]
+set shield_left [lindex $vss_strap 0]
+set shield_right [lindex $vss_strap 1]
+for {set i 0} {$i < [llength $rows]} {incr i} {
+    set name [lindex $rows $i]
+    set y [dict get $row_y $i]
+    if {$name eq "vss"} {
+        hwire metal4 $y $shield_left $shield_right
+        foreach x $vss_strap {
+            pad metal3 $x $y 0.2
+            cut via2 $x $y
+            cut via3 $x $y
+        }
+    } elseif {$name eq "sleep"} {
+        hwire metal4 $y $sleep_via [tcl::mathfunc::max {*}$sleep_drops]
+        foreach x $sleep_drops {
+            cut via3 $x $y
+        }
+        rect metal2 $left [expr {$y - 0.15}] [expr {$sleep_via + 0.35}] [expr {$y + 0.15}]
+        pad metal3 $sleep_via $y 0.2
+        cut via2 $sleep_via $y
+        cut via3 $sleep_via $y
+        pin sleep metal2 $left [expr {$y - 0.15}] [expr {$left + 0.2}] [expr {$y + 0.15}] 6
+        puts [format "port sleep metal2 x %.3f y %.3f" $left $y]
+    } else {
+        set j [string range $name 1 end]
+        lassign [dict get $extent [dict get $groups $name]] lo hi
+        set lo [expr {min($lo, $hi - $run)}]
+        hwire metal4 $y $lo [expr {$lo + $run}]
+        foreach x [concat [dict get $u_drops $j] [dict get $u_riser $j]] {
+            cut via3 $x $y
+        }
+        puts [format "wire $name track y %.3f x %.3f to %.3f, tap inverter at %.3f, columns at %s" \
+            $y $lo [expr {$lo + $run}] [dict get $u_riser $j] [dict get $u_drops $j]]
+    }
+}
+
+pin vdd metal1 $left $col_vdd $right $height 12
+pin vss metal1 $left 0 $right $rail 13
+puts [format "npath_pulses: x %.3f to %.3f, y 0 to %.3f um" $left $right $height]
+
+select top cell
+writeall force
+gds write npath_pulses.gds
+quit -noprompt
