@@ -5,7 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := npath_bank npath_ring npath_pulses npath_drivers npath_powerdown
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(LEAVES:%=build/layout/%.gds)
+CELLS := $(LEAVES) npath_core
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
 BENCH ?= filter
 CORNER ?= tt
 PYTHON ?= python3
@@ -30,19 +31,21 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	  -o $(abspath $(@D)) $*.sch > $(abspath $(@D))/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-# Layout: each leaf's Magic script draws its cell and writes .mag and .gds
-# into build/layout. Magic runs in that folder so its files stay there.
-layout: $(LAYOUTS) build/layout/npath_core.gds
+# Layout: one Magic run draws the five leaves, each from its own script,
+# and then the core, and writes every cell's .mag and .gds into
+# build/layout. Magic runs in that folder so its files stay there. The old
+# GDS files go first, because Magic exits cleanly even when a script fails.
+layout: $(LAYOUTS)
 
-# The core reads the leaves' .mag files from build/layout
-build/layout/npath_core.gds: $(LAYOUTS)
-
-build/layout/%.gds: layout/%.tcl
-	@mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
-	  < /dev/null > $*.log 2>&1
-	python3 layout/extblock.py $@
-	@test -s $@ || { echo "no $@, see build/layout/$*.log"; exit 1; }
+$(LAYOUTS) &: $(CELLS:%=layout/%.tcl)
+	@mkdir -p build/layout
+	rm -f $(LAYOUTS)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/npath_core.tcl) < /dev/null > layout.log 2>&1
+	@for gds in $(LAYOUTS); do \
+	  test -s $$gds || { echo "no $$gds, see build/layout/layout.log"; exit 1; }; \
+	done
+	for gds in $(LAYOUTS); do python3 layout/extblock.py $$gds; done
 
 sim: netlist layout
 	signoff sim signoff/npath.toml $(BENCH) --corner $(CORNER)
@@ -53,9 +56,13 @@ test: netlist layout
 
 # Plots for the documents: the filter bench at one corner, and the core as
 # drawn
-plots: layout
-	$(MAKE) sim BENCH=filter CORNER=$(CORNER)
-	$(PYTHON) -m npath.plots build/signoff/npath.sim.filter/spec/filter/$(CORNER) doc
+# signoff sim exits non-zero while any row it runs is missed, so the plots
+# go on whenever the run left its records; the plotting code checks them.
+plots: netlist layout
+	signoff sim signoff/npath.toml filter --corner $(CORNER) --samples 0 \
+	  --out build/signoff/plots_$(CORNER) || \
+	  test -s build/signoff/plots_$(CORNER)/spec/filter/$(CORNER)/neg.dat
+	$(PYTHON) -m npath.plots build/signoff/plots_$(CORNER)/spec/filter/$(CORNER) doc
 	$(PYTHON) layout/picture.py build/layout/npath_core.gds doc/core_layout.png
 
 clean:

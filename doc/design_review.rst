@@ -1,12 +1,18 @@
 Design review
 =============
 
-The plan was reviewed before the design started, and a second review of the
-plan added two cases (R1 and R2). Each finding is listed with the failing
-case, its severity, the fix or the reason for none, the test or run that covers
-it, and where it stands now. Figures are from the schematic netlists (xschem,
-with estimated wire loads) run by ``signoff run signoff/npath.toml`` unless a
-row names another run. No layout exists yet, so no figure here is extracted.
+The plan was reviewed before the design started (DR1 to DR11), a second
+review of the plan added R1 and R2, a review of the revised plan added DR12
+to DR16, and the first circuit was read as netlists and waveforms (CR1 to
+CR6). Each finding is listed with the failing case, its severity, the fix or
+the reason for none, the test or run that covers it, and where it stands now.
+
+Unless a row names another run, figures come from the whole core as drawn
+and extracted by Magic (the layout of ``npath_core``, with every leaf and the
+wiring between them), run by ``signoff run signoff/npath.toml`` at the five
+corners and ten tt mismatch samples. Figures marked schematic come from hand
+runs of the same benches on the xschem netlists, outside the repository. The
+model does not exist yet, so no figure here is the model's.
 
 .. list-table::
    :header-rows: 1
@@ -23,20 +29,23 @@ row names another run. No layout exists yet, so no figure here is extracted.
        five-path filter also passes DC and 2fc, so fc - 1.5 GHz sees the DC
        passband at a slow clock.
      - blocker
-     - RC sized with ideal gates for clocks of 2.6, 3.5 and 4.3 GHz (14 to
-       18 dB), then checked on the transistors at every corner.
-     - tuning bench at all five corners; filter bench at ss_hot and ff_cold
-     - Open. The ring runs at 2.18 GHz at ss_hot, under the 2.6 GHz budget,
-       and the lower side there is 11.1 dB, the worst of all corners. The
-       model's reject_db is not built.
+     - RC sized with ideal gates for clocks of 2.6, 3.5 and 4.3 GHz, then
+       resized on the transistors at the slow corner (C2 1.03 pF, R2
+       230 ohm).
+     - tuning bench at all five corners; filter bench at every corner
+     - Open for the model. On the extracted transistors the worse side is
+       11.5 dB at ss_hot, where the ring runs at 2.17 GHz (under the
+       2.6 GHz budget), and 12.3 to 16.5 dB elsewhere. The model's
+       reject_db is not built.
    * - DR2
      - A path is sampled once a period, so continuous-time poles overstate
        the rejection.
      - major
      - The path is sized in transient runs of the sampled circuit, never
        from pole positions.
-     - the model's RC terms against a one-path bench
-     - Not built. The model does not exist yet.
+     - the model's RC terms against the one-path bench (``benches/bank.sp``)
+     - Open. The bank bench prints R1, R2, C1, C2 and both switches'
+       on-resistance on the extracted bank. The model does not exist yet.
    * - DR3
      - The output node passes charge between paths, which costs 2 to 3 dB of
        centre gain that the planned model lacked.
@@ -48,56 +57,52 @@ row names another run. No layout exists yet, so no figure here is extracted.
      - A ring loaded by two pulse-gate inputs runs under 3.15 GHz, and a gap
        made of a whole inverter leaves too short a pulse.
      - blocker
-     - Tap load kept at a third of an inverter input, with a tap buffer on
-       every node. The gap was tried as one inverter delay and failed (see
-       the design failures notes); the pulse is now the adjacent-tap NAND
-       driving one inverter.
-     - filter bench prints width_ps and gap_ps at every corner
-     - Ring at 3.47 GHz at tt. Pulses at half swing are 80 ps at tt, 122 ps
-       at ss_hot and 55 ps at ff_cold, with gaps of -21, -21 and -17 ps.
-       Open, with R2.
+     - Tap load kept at one tap inverter per tap. The pulse is the NAND of
+       adjacent taps driving one inverter (see the design failures notes).
+     - filter bench prints width_ps, width_low_ps, gap_ps and each gate's
+       peak at every corner
+     - Ring at 3.51 GHz at tt, extracted. Pulses at half swing are 88 ps at
+       tt and 138 ps at ss_hot. Open, with DR6.
    * - DR5
      - With the pull-up at half the stage delay the span at ff_hot is about
        5.3%.
      - major
      - Span checked directly on the transistors.
-     - tuning bench at ff_hot and tt
-     - Closed. 10.9% at ff_hot and 11.7% at tt, 10.9 to 14.2% over all five
-       corners. The pull-up share was not measured.
+     - tuning bench at every corner; ring bench on the extracted ring
+     - Closed. 11.4% at ff_hot and 12.2% at tt, 11.4 to 14.7% over the five
+       corners, extracted.
    * - DR6
      - A gap defined at half swing still lets neighbouring switches conduct
        together above 0.25 V at ff_hot.
      - major
      - No two gates above 0.25 V at once, measured at every corner.
      - gate_overlap row (filter.overlap_ps)
-     - Open. 39 ps at ff_hot, 33 to 52 ps over the corners.
+     - Open and listed. 34 to 73 ps over the corners, 38 ps at ff_hot.
+       Three attempts and the analysis are in the design failures notes.
    * - DR7
      - Fast gate edges need drivers that cost more than the power budget.
      - major
      - Gate edges set by what the pulse path can reach, not faster.
-     - filter.power_mw at tt; power bench (``make power``) for the blocks
-     - Met, 8.72 mW at tt against 10 mW, over the 7 mW budget. By block at
-       tt: ring 2.07, pulses 5.18, drivers 1.47, power-down 0.001 mW, tune
-       pin 0.00004 mW. The pulse generator, not the drivers, takes most.
+     - filter.power_mw at tt; power bench (``make power``)
+     - Met. 8.01 mW at tt, extracted, against 10 mW.
    * - DR8
      - The first bench plan cost about an hour of CI on eight cores.
      - major
      - One fc run and one sign pair per corner.
      - ngspice on one thread at tt; the whole CI on eight cores
-     - Met. One thread at tt: filter 47 s (5 ns and two 14 ns runs), tuning
-       27 s, sleep 2 s. The whole CI is timed in the README.
+     - Met. Timed in the README.
    * - DR9
      - Swapping R2's width and length cannot move the rejection enough to be
        caught.
      - blocker for the fault
      - The model's planted fault is C2 at a tenth of its area.
      - the fault's own entry
-     - Not built (model).
+     - Not built (model). Listed as fault_c2_tenth.
    * - DR10
      - Three tones in one window leak into each other's bins.
      - minor
      - Joint least-squares fit of every tone and clock harmonic.
-     - tests/test_measure.py, a synthetic three-tone record and the same
+     - ``tests/test_measure.py``, a synthetic three-tone record and the same
        with one tone removed
      - Closed. The amplitudes come back within 1e-6 and the removed tone
        under 1e-9.
@@ -107,18 +112,19 @@ row names another run. No layout exists yet, so no figure here is extracted.
      - not a fault
      - loss_db is listed in the filter bench's as_printed.
      - the insertion_loss verdict
-     - Closed. Met at every corner, from -0.48 dB at ss_hot to 3.07 dB at
+     - Closed. Met at every corner, from -0.3 dB at ss_cold to 3.1 dB at
        ff_hot.
    * - R1
      - The binding extracted rows would run on separately extracted leaves
        joined by ideal nets, while a tap short of 2 fF moves the ring by
        about 10%.
      - major
-     - Once the core is drawn, the tuning and filter benches run on the
-       whole extracted core, and each net keeps its estimated load until
-       its wiring is extracted.
-     - the core's analog configuration
-     - Not built. Listed as core_layout in the pending list.
+     - The models configuration lists the whole core with its layout, so
+       every bench runs on the core extracted as one cell, wiring between
+       the leaves included. The estimated wire loads are deleted.
+     - ``signoff/npath.toml`` (its cells.spice reads "npath_core, extracted
+       by Magic")
+     - Closed.
    * - R2
      - A gap of a few picoseconds at half swing cannot stop adjacent
        switches conducting together, and no bench printed the overlap.
@@ -126,5 +132,101 @@ row names another run. No layout exists yet, so no figure here is extracted.
      - The filter bench measures the overlap of neighbouring gates at
        0.25 V at every corner, and the gate_overlap row fails on any.
      - gate_overlap row
-     - Open. The measurement is in, and the row misses at every corner
-       (see DR6).
+     - Open, with DR6.
+   * - DR12
+     - Pulses of 15 to 20% at half swing with the first circuit's edges
+       still overlap at 0.25 V, while full swing needs about 29 ps at that
+       slope.
+     - blocker
+     - The pulse is judged at 0.25 V and at its peak. The filter bench
+       prints each gate's width at 0.25 V and at half swing, its peak and
+       the overlap.
+     - filter bench at every corner and in every mismatch sample
+     - Measured. At tt the widest gate is 106 ps at 0.25 V and 88 ps at
+       half swing, and the lowest peak is 1.22 V. The overlap is open
+       (DR6).
+   * - DR13
+     - A transmission gate at the switch gate departs from the inverter
+       drivers and its broad chains cost 6.9 mW.
+     - major
+     - Struck. Every attempt kept an inverter at every switch gate.
+     - ``make power`` at tt
+     - Closed. The drivers are one inverter per phase.
+   * - DR14
+     - The pulse generator cannot be made cheaper than the drivers by
+       shrinking alone.
+     - minor
+     - One power budget, 8.0 mW at tt on the schematic.
+     - ``make power`` at tt
+     - Met on the schematic (8.02 mW with the estimated wire loads) and
+       8.01 mW extracted.
+   * - DR15
+     - With only the core listed in the models configuration, the model
+       cannot be fitted to the extracted leaves.
+     - blocker
+     - Every cell listed there carries its layout. Each leaf also has a
+       configuration of kind analog with its block bench on the extracted
+       leaf.
+     - ``signoff/npath_*.toml``
+     - Open for the model. Each leaf's block bench (ring, one path, pulse
+       gate and driver, driver, power-down) runs on its extracted leaf
+       and prints the terms the model needs.
+   * - DR16
+     - A ring-well fault in the schematic alone is not seen once the core is
+       simulated extracted.
+     - major
+     - The patch edits the schematic and the layout script together, and
+       its build redraws and re-extracts.
+     - ``signoff run signoff/npath.toml --only faults``; the same fault in
+       the ring's own configuration
+     - Closed. The fault fails tuning_span on the extracted core.
+   * - CR1
+     - The switch gates fall short of full swing at ss and in six of ten
+       tt mismatch samples.
+     - major
+     - Clock-path rework: a lighter switch load (12 um and 4 um switches)
+       with the drivers and pulse NAND resized to it.
+     - ring_startup at every corner; ring_startup_mismatch over the ten
+       samples
+     - Closed. The lowest gate peaks at 1.10 V at ss_hot and 1.09 V at
+       ss_cold (0.97 V is 0.9 vdd), and every mismatch sample has a
+       full-swing pulse within 0.53 ns.
+   * - CR2
+     - 8.72 mW on the schematic against 10 mW extracted.
+     - major
+     - 8.0 mW at tt on the schematic before drawing.
+     - supply_power on the extracted core; ``make power``
+     - Closed. 8.01 mW extracted at tt.
+   * - CR3
+     - 11.1 dB of rejection at ss_hot on the lower side.
+     - major
+     - 12 dB at every corner, the ring centred for extraction, and the band
+       kept.
+     - selectivity at every corner; ``make bandwidth`` at tt
+     - Partly met. C2 was raised to 1.03 pF (design failures notes), which
+       gave 12.2 dB at ss_hot on the schematic before the ring was centred,
+       and 11.5 dB on the extracted core. The -3 dB band at tt fell to about
+       0.41 GHz, under the 0.5 GHz budget.
+   * - CR4
+     - No bench prints the tune-pin current while the ring runs.
+     - major
+     - The tuning bench prints it at each tune point, and the ring's tune
+       well has its own guard ring.
+     - tuning bench at every corner; DRC and LVS of the ring
+     - Closed. Under 0.3 uA in magnitude at every corner and tune point,
+       extracted.
+   * - CR5
+     - 8 ps of phase spacing error at tt.
+     - minor
+     - Under 5 ps at tt.
+     - filter bench's spacing_error_ps
+     - Open. 8.0 ps at tt on the extracted core. The ring alone gives
+       4.4 ps, so the rest comes from the pulse paths.
+   * - CR6
+     - The pulses are 25 to 30% of the period and overlap, and the drivers
+       are single inverters.
+     - major
+     - Clock-path rework, and a README that says plainly what is built.
+     - gate_overlap; the README's design description
+     - Open with DR6. The README describes the adjacent-tap pulse and the
+       single-inverter drivers.

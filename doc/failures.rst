@@ -122,3 +122,116 @@ Every gain in swing at the slow corner comes from a wider pulse, which costs
 rejection at ss_hot, already the worst corner at 11.1 dB. The present sizes
 keep the rejection. What would close the row is the same as for the overlap,
 a faster pulse path.
+
+Clock path rework
+-----------------
+
+The first circuit's switch gates fell short of full swing at ss and in six of
+ten tt mismatch samples, it drew 8.72 mW at tt, and the lower side gave
+11.1 dB at ss_hot. The rework was judged in that order, then on overlap.
+Each attempt is the whole filter on the schematic at tt and ss_hot
+(``signoff sim signoff/npath.toml filter --corner CORNER --samples 0`` on a
+copy of the netlists, outside the repository). Peaks are the lowest of the
+five gates after 8 ns; 0.9 vdd is 1.08 V at tt and 0.97 V at ss_hot.
+
+1. Lighter switch load. The input switch went from 20 um to 12 um and R1
+   from 33 ohm to 17 ohm (6 um to 12 um wide), which takes R1 plus the switch
+   from 69 ohm to 75 ohm at tt, and the output switch from 6 um to 4 um, with
+   the drivers and pulse gates unchanged. The
+   gates now peak at 1.19 V at tt and 1.05 V at ss_hot, so the swing closed,
+   at 8.48 mW and 15.4 dB of rejection at tt. The lower side at ss_hot stayed
+   at 11.2 dB and the overlap at 38 ps (tt) and 49 ps (ss_hot).
+2. Pulse path rescaled to the lighter load. Scaling every stage of the pulse
+   generator and the drivers by 0.8 killed the pulse (peaks of 0.66 to
+   0.85 V, or no pulse at all), because the pulse width is the difference of
+   the stop and start paths and the ring ran 3% faster with less tap load.
+   Shrinking only the drivers (16 um and 6 um) and the pulse NAND (12 um NMOS,
+   7 um PMOS) kept the swing (1.19 V at tt, 1.05 V at ss_hot) and brought the
+   power to 8.02 mW at tt. Doubling the NOR's pull-down instead, to end the
+   pulse earlier, also killed it. The pulse at the NAND's inputs has to be
+   about 45 ps at tt to pass the NAND and the driver, and it leaves them
+   80 ps wide at half swing, so there is no setting between "no pulse" and
+   "overlap".
+3. Stop signal from the tap two stages later, gated by ``sleep`` in a NOR
+   (the specification's tap AND NOT the tap two stages later). The NOR on
+   the tap loads the ring, which fell to 2.86 GHz at tt, and its fall adds to
+   the two stages, so the pulses widened to 109 to 133 ps at half swing, the
+   overlap grew to 50 to 77 ps and the rejection fell to 12.2 to 14.7 dB at
+   tt. Dropped.
+
+The kept circuit is attempt 2, with the NAND at 12 um and 7 um and the
+output switch at 4 um. Putting the output switch back to 6 um widened the
+band and gave 0.3 dB more rejection at ss_hot, but the gates then peaked at
+0.96 V at ss_cold, under 0.9 vdd, so it was not kept. The overlap stays
+unmet. With edges that take about 9 ps from 0.25 V to half swing, no overlap
+at tt needs at most 34 ps at half swing, under the 45 ps that the NAND and
+driver pass, so the overlap is out of reach with a pulse formed two gates
+before the switch.
+
+Rejection at the slow corner
+----------------------------
+
+With the kept clock path the lower side at ss_hot was 11.1 dB on the
+schematic, under the 12 dB budget, and the pulse could not be narrowed
+(attempt 2 above). The rejection at a slow clock is set by the DC passband,
+so the RC was resized for the real conduction width instead. Hand runs of
+the filter bench at ss_hot and the bandwidth bench (``make bandwidth``) at tt
+on the schematic, outside the repository:
+
+========================  ===============  ================
+C2 and R2                 ss_hot lower     -3 dB band, tt
+========================  ===============  ================
+0.8 pF, 300 ohm           11.1 dB          0.465 GHz
+1.03 pF, 300 ohm          12.7 dB          0.378 GHz
+0.93 pF, 260 ohm          11.6 dB          0.432 GHz
+1.03 pF, 230 ohm          12.2 dB          0.407 GHz
+========================  ===============  ================
+
+Raising R2 alone did not help (11.1 dB at 400 ohm), and C1 alone gave
+0.1 dB for a third more area. Keeping R2 C2 and raising C2 holds the output
+charge better and gives the rejection for the least band, so C2 is 1.03 pF
+and R2 230 ohm. The band at tt is narrower than the 0.5 GHz budget (the
+first circuit gave 0.48 GHz on the same bench), and the slow corner's
+rejection is the binding one, so the trade went to the rejection.
+
+Pulse generator wiring on x and y
+---------------------------------
+
+The first drawing of the pulse generator placed five whole tap buffers in a
+row and carried the ten x and y signals to the gates over an equal-length
+crossbar. It was clean and matched, but each x and y net carried about
+20 fF, and the switch gates then peaked at 0.50 to 0.69 V at tt. The
+schematic's swing falls by about 1.3% for each femtofarad on x or y and
+rises slightly with load on u. The drawn generator keeps the tap inverters
+in a row, carries u over the crossbar (about 18 fF each, equal), and puts
+each gate's x inverter, NAND and NOR in its own column, so x and y are
+about 4 fF. The pulses come out 3 to 12 ps wider than on the schematic.
+
+Power-down too slow for its row
+-------------------------------
+
+The power-down block's first sizes (3 um and 2 um, one finger) took 183 ps
+from enable to the ring's enable at tt and 280 ps at ss_hot, over the
+150 ps of its block row. The second inverter's pull-up now drives the
+ring's NAND at 12 um, with the first inverter's pull-down at 6 um: 84 ps at
+tt and 132 ps at ss_hot, extracted.
+
+Generated device cells sharing a name
+-------------------------------------
+
+The first core assembly failed DRC inside the power-down block, which was
+clean on its own. The kit's generator names each device cell with a short
+time-based suffix, and the drivers and the power-down block, drawn in
+separate runs, had produced cells of the same name with different sizes.
+The core reads every leaf into one run, so one leaf got the other's
+devices. Every leaf now names its device cells after itself.
+
+Ring centring for the drawn core
+--------------------------------
+
+With the ring at 12 um and 8 um the extracted core ran at 3.71 GHz at tt
+(``signoff run signoff/npath_core.toml``), 6% fast, because the extracted
+devices carry less gate overlap than the schematic's, which more than
+offsets the wiring. At 0.8 times those widths it ran at 3.44 GHz. The ring
+is now at 0.85 times (10.2 um and 6.8 um), and the extracted core runs at
+3.51 GHz.

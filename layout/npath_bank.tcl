@@ -24,22 +24,6 @@ set in_bus_h 3.0
 set out_bus_h 1.5
 set bus_gap 3.0
 
-# Magic would read back files of an earlier run from the shared build folder
-# and draw over them, so this block's own cells start from nothing.
-foreach file [glob -nocomplain npath_bank.mag npath_bank_*.mag] {
-    file delete $file
-}
-
-drc off
-snap internal
-units microns
-load npath_bank
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
 # Via between metal n and n+1 (n = 1..4), or TopVia1 for n = 5, with pads
 proc via {n x1 y1 x2 y2} {
     if {$n == 5} {set grow 0.32} else {set grow 0.05}
@@ -70,42 +54,13 @@ proc tap {x1 y1 x2 y2} {
     }
 }
 
-proc place {cell name x y} {
-    getcell $cell child 0 0 parent $x $y
-    identify $name
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-# Kit devices, each drawn into a cell named after this block
-proc device {name gencell args} {
-    set parameters [magic::gencell_defaults $gencell sg13g2 [dict create {*}$args]]
-    cellname create $name
-    pushstack $name
-    sg13g2::${gencell}_draw $parameters
-    property library sg13g2
-    property gencell $gencell
-    property parameters $parameters
-    popstack
-    return $name
-}
-
-set nmos_args {guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
-set msi_cell [device npath_bank_msi sg13_lv_nmos \
-    w [expr {double($sw_in_w) / $sw_in_nf}] l $sw_l nf $sw_in_nf {*}$nmos_args]
-set mso_cell [device npath_bank_mso sg13_lv_nmos \
-    w [expr {double($sw_out_w) / $sw_out_nf}] l $sw_l nf $sw_out_nf {*}$nmos_args]
+# Kit devices
+set msi_cell [mos npath_bank_msi nmos [expr {double($sw_in_w) / $sw_in_nf}] $sw_l $sw_in_nf]
+set mso_cell [mos npath_bank_mso nmos [expr {double($sw_out_w) / $sw_out_nf}] $sw_l $sw_out_nf]
 set r1_cell [device npath_bank_r1 rppd w $r1_w l $r1_l bar 0 guard 0]
 set r2_cell [device npath_bank_r2 rppd w $r2_w l $r2_l bar 0 guard 0]
 set c1_cell [device npath_bank_c1 cap_cmim w $c1_w l $c1_l]
 set c2_cell [device npath_bank_c2 cap_cmim w $c2_w l $c2_l]
-load npath_bank
 
 # Switch geometry, from the generator's rules: strips of source and drain
 # contacts at a pitch of l + 0.38 um, gate bars 0.22 um outside the channel
@@ -175,7 +130,7 @@ proc switch_pair {x0 tag upper} {
     return [list $si $so]
 }
 
-proc path {k} {
+proc rc_path {k} {
     global pitch si_dx so_dx si_y so_y r1_cell r2_cell c1_cell c2_cell
     global r1_w r1_l r2_w r2_l c1_w c1_l c2_w c2_l gate_y
     global in_y1 in_y2 out_y1 out_y2 pad_y r1_y r2_y b_y c1_y c2_y
@@ -256,7 +211,7 @@ proc dummy {k} {
 }
 
 for {set k 1} {$k <= $paths} {incr k} {
-    path $k
+    rc_path $k
 }
 dummy 0
 dummy [expr {$paths + 1}]
@@ -299,13 +254,8 @@ foreach x $strips {
 # Ports
 for {set k 1} {$k <= $paths} {incr k} {
     set x [expr {$k * $pitch}]
-    port_label p$k metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.3
+    pin p$k metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.3 $k
 }
-port_label in metal3 $bus_l $in_y1 [expr {$bus_l + 1.0}] $in_y2
-port_label out metal3 [expr {$bus_r - 1.0}] $out_y1 $bus_r $out_y2
-port_label vss metal1 $bus_l 0.3 [expr {$bus_l + 1.0}] 1.1
-
-writeall force npath_bank npath_bank_msi npath_bank_mso npath_bank_r1 npath_bank_r2 \
-    npath_bank_c1 npath_bank_c2
-gds write npath_bank.gds
-quit -noprompt
+pin in metal3 $bus_l $in_y1 [expr {$bus_l + 1.0}] $in_y2 [expr {$paths + 1}]
+pin out metal3 [expr {$bus_r - 1.0}] $out_y1 $bus_r $out_y2 [expr {$paths + 2}]
+pin vss metal1 $bus_l 0.3 [expr {$bus_l + 1.0}] 1.1 [expr {$paths + 3}]

@@ -1,4 +1,160 @@
-# npath_core: the five leaves stacked, with the straps between them
+# npath_core: the five leaves from the kit's device generators, stacked with straps between them
+
+set layout_dir [file dirname [file normalize [info script]]]
+
+# Routing wires and via cuts (um)
+set wire_width 0.2
+set cut_size 0.2
+
+proc um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Wires run 0.15 past their end points, which gives a via there its end
+# enclosure of 0.05.
+proc hwire {layer y x1 x2} {
+    set half [expr {$::wire_width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + 0.15}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2} {
+    set half [expr {$::wire_width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
+}
+
+proc cut {layer x y} {
+    pad $layer $x $y [expr {$::cut_size / 2.0}]
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A port labelled on metal that is already drawn
+proc pin {name layer x1 y1 x2 y2 index {side c}} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name $side $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# Kit devices, each drawn into a cell of its own, with its parameters kept
+# for placing it. Every leaf names its cells after itself, so that two leaves
+# never share a generated cell.
+set generated [dict create]
+
+proc device {cell gencell args} {
+    set parameters [magic::gencell_defaults $gencell sg13g2 [dict create {*}$args]]
+    cellname create $cell
+    pushstack $cell
+    sg13g2::${gencell}_draw $parameters
+    property library sg13g2
+    property gencell $gencell
+    property parameters $parameters
+    popstack
+    dict set ::generated $cell $parameters
+    return $cell
+}
+
+# MOS as the leaves draw them: no guard ring, the gates joined and no via
+# stacks, because the generator's separate gate contacts and its via stacks
+# leave Metal1 and Metal2 islands under the minimum area (M1.d, M2.d). The
+# gate row is drawn on the top, the bottom or both sides.
+proc mos {cell type w l nf {gate_row both}} {
+    set rows {top {topc 1 botc 0} bottom {topc 0 botc 1} both {topc 1 botc 1}}
+    return [device $cell sg13_lv_$type w $w l $l nf $nf guard 0 conn_gates 1 \
+        viasrc 0 viadrn 0 viagate 0 {*}[dict get $rows $gate_row]]
+}
+
+# Place a cell with its own origin at (x, y)
+proc place {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+# One-sided MOS placed by the diffusion edge next to their gate row: the top
+# edge of an NMOS with its gates above, the bottom edge of a PMOS with its
+# gates below. The generator centres such a device on its poly, which puts
+# the origin 0.095 um off the middle of the diffusion, away from the gate
+# row.
+proc place_nmos {cell name x top} {
+    set w [dict get $::generated $cell w]
+    place $cell $name $x [expr {$top - $w / 2.0 + 0.095}]
+}
+
+proc place_pmos {cell name x bottom} {
+    set w [dict get $::generated $cell w]
+    place $cell $name $x [expr {$bottom + $w / 2.0 - 0.095}]
+}
+
+# Strip i of an nf-finger MOS of length l centred at x. Even strips are
+# sources and odd strips drains, so an even finger count puts sources at
+# both ends.
+proc strip_x {x l nf i} {
+    return [expr {$x + ($i - $nf / 2.0) * ($l + 0.38)}]
+}
+
+# Drains: a Via1 on every odd strip and a Metal2 strap from the first of
+# them to x_end
+proc drain_strap {x l nf y x_end} {
+    for {set i 1} {$i <= $nf} {incr i 2} {
+        cut via1 [strip_x $x $l $nf $i] $y
+    }
+    rect metal2 [expr {[strip_x $x $l $nf 1] - 0.15}] [expr {$y - 0.15}] \
+        $x_end [expr {$y + 0.15}]
+}
+
+# Each leaf comes from its own script. The leaves use the same global names
+# for their own sizes (pitch, rail, width), so whatever a leaf sets is
+# dropped before the next one is drawn.
+proc draw_leaf {cell} {
+    set kept [info globals]
+    load $cell
+    catch {cellname delete "(UNNAMED)"}
+    uplevel #0 [list source [file join $::layout_dir $cell.tcl]]
+    select top cell
+    writeall force {*}[cellname list children $cell] $cell
+    gds write $cell.gds
+    foreach name [info globals] {
+        if {$name ni $kept} {
+            uplevel #0 [list unset $name]
+        }
+    }
+}
+
+# Magic would read back the files of an earlier run from the build folder
+# and draw over them, so every cell starts from nothing.
+file delete -force {*}[glob -nocomplain npath_*.mag]
+drc off
+snap internal
+units microns
+
+set leaves {npath_ring npath_powerdown npath_pulses npath_drivers npath_bank}
+foreach leaf $leaves {
+    draw_leaf $leaf
+}
+
+# Magic leaves the pSD implant of an rppd out of the GDS once the cell in
+# memory has gone into a GDS file before, so the core takes every leaf and
+# device as read back from its .mag. A leaf goes before its devices, which
+# keeps it from being marked modified.
+foreach leaf $leaves {
+    foreach cell [list $leaf {*}[cellname list children $leaf]] {
+        flush $cell
+    }
+}
 
 # Floorplan (um). The bank, drivers and pulse generator share one x origin,
 # with phase k at x = 30 k. The ring sits under the pulse generator's tap
@@ -10,16 +166,10 @@ set spine_w 2.0
 set channel 9.0
 set strap_gap 2.0
 set track_pitch 0.8
-set wire 0.2
-set via 0.2
-
-proc um {value} {
-    return [format "%.3fum" $value]
-}
 
 # Each leaf's bounding box and the boxes of some of its labels, in its own
 # coordinates, read from the leaf as drawn
-proc measure {cell labels} {
+proc leaf_boxes {cell labels} {
     load $cell
     select top cell
     set boxes [dict create bbox [box values]]
@@ -42,11 +192,11 @@ proc top {box} {
     return [lindex $box 3]
 }
 
-set ring [measure npath_ring {t1 t2 t3 t4 t5 en_ring tune vdd vss}]
-set pd [measure npath_powerdown {en en_ring sleep vdd vss}]
-set pulses [measure npath_pulses {t1 t2 t3 t4 t5 sleep vdd vss}]
-set drivers [measure npath_drivers {vdd vss}]
-set bank [measure npath_bank {in out vss}]
+set ring [leaf_boxes npath_ring {t1 t2 t3 t4 t5 en_ring tune vdd vss}]
+set pd [leaf_boxes npath_powerdown {en en_ring sleep vdd vss}]
+set pulses [leaf_boxes npath_pulses {t1 t2 t3 t4 t5 sleep vdd vss}]
+set drivers [leaf_boxes npath_drivers {vdd vss}]
+set bank [leaf_boxes npath_bank {in out vss}]
 
 set ring_h [top [dict get $ring bbox]]
 set ring_taps {}
@@ -60,64 +210,17 @@ set pulses_h [top [dict get $pulses bbox]]
 set drivers_h [top [dict get $drivers bbox]]
 set ring_x [expr {[lindex $pulses_taps 2] - [lindex $ring_taps 2]}]
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Wires run 0.15 past their end points, which gives a via there its end
-# enclosure.
-proc hwire {layer y x1 x2} {
-    set half [expr {$::wire / 2.0}]
-    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + 0.15}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2} {
-    set half [expr {$::wire / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
-}
-
-proc cut {layer x y} {
-    set half [expr {$::via / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# A port is labelled on a piece of metal of the core's own, drawn over the
-# leaf's pin or rail.
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify x$cell
-    select clear
-}
-
-file delete -force npath_core.mag
 load npath_core
-catch {cellname delete "(UNNAMED)"}
-drc off
-snap internal
 
 # Stack, bottom to top
 set pulses_y [expr {$ring_h + $channel}]
 set drivers_y [expr {$pulses_y + $pulses_h + $strap_gap}]
 set bank_y [expr {$drivers_y + $drivers_h + $strap_gap}]
-place npath_ring $ring_x 0
-place npath_powerdown $pd_x 0
-place npath_pulses 0 $pulses_y
-place npath_drivers 0 $drivers_y
-place npath_bank 0 $bank_y
+place npath_ring xnpath_ring $ring_x 0
+place npath_powerdown xnpath_powerdown $pd_x 0
+place npath_pulses xnpath_pulses 0 $pulses_y
+place npath_drivers xnpath_drivers 0 $drivers_y
+place npath_bank xnpath_bank 0 $bank_y
 
 # Ring taps to the pulse generator. Every tap runs the same horizontal
 # length, the largest offset of the fan-out, with a detour where its own
@@ -193,10 +296,15 @@ foreach {cell y} [list $pulses $pulses_y $drivers $drivers_y] {
         [expr {[lindex $rail 0] + 0.2}] [expr {$y + [lindex $rail 3]}]
 }
 
-# Ports, each on the leaf's own pin or rail
+# Ports, each on a piece of the core's own metal over the leaf's pin or rail
 proc leaf_pin {name layer cell label x y index} {
     lassign [dict get $cell $label] x1 y1 x2 y2
-    pin $name $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}] $index
+    set x1 [expr {$x + $x1}]
+    set y1 [expr {$y + $y1}]
+    set x2 [expr {$x + $x2}]
+    set y2 [expr {$y + $y2}]
+    rect $layer $x1 $y1 $x2 $y2
+    pin $name $layer $x1 $y1 $x2 $y2 $index
 }
 
 leaf_pin in metal3 $bank in 0 $bank_y 1
@@ -207,6 +315,7 @@ leaf_pin vdd_pd metal1 $pd vdd $pd_x 0 5
 leaf_pin vdd_ring metal1 $ring vdd $ring_x 0 6
 leaf_pin vdd_pulses metal1 $pulses vdd 0 $pulses_y 7
 leaf_pin vdd_drivers metal1 $drivers vdd 0 $drivers_y 8
+rect metal1 $spine_x 1.0 $spine_right 2.0
 pin vss metal1 $spine_x 1.0 $spine_right 2.0 9
 
 select top cell

@@ -13,69 +13,6 @@ set gap 0.5
 set margin 0.75
 set spacing 0.9
 
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# A 0.2 um square Via1, which Magic draws with its Metal1 and Metal2 cover
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc port_label {name layer x1 y1 x2 y2 side} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name $side $layer
-    port make
-}
-
-# Gate contacts on one side only, so the far ends of the strips stay open
-# for wiring. No guard ring: the tap rows under the rails tie the well and
-# the substrate.
-# Each device cell is named after this leaf, so that the core, which reads
-# every leaf into one run, never mixes up two generated cells of one name.
-proc device {name type w nf x y side} {
-    if {$side eq "top"} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
-    set cell npath_powerdown_$name
-    if {[lsearch [cellname list allcells] $cell] < 0} {
-        set parameters [magic::gencell_defaults $type sg13g2 [dict create w $w l $::length \
-            nf $nf guard 0 {*}$contacts conn_gates 1 viasrc 0 viadrn 0 viagate 0]]
-        cellname create $cell
-        pushstack $cell
-        sg13g2::${type}_draw $parameters
-        property library sg13g2
-        property gencell $type
-        property parameters $parameters
-        popstack
-    }
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-    identify $name
-}
-
-# Strip i of an nf-finger device centred at x. Even strips are sources and
-# odd strips drains.
-proc strip_x {x nf i} {
-    return [expr {$x + ($i - $nf / 2.0) * ($::length + 0.38)}]
-}
-
-# Drains: a Via1 on every odd strip and a Metal2 strap from the first of
-# them to x_out
-proc drain_strap {x nf y x_out} {
-    set first [strip_x $x $nf 1]
-    for {set i 1} {$i <= $nf} {incr i 2} {
-        via1 [strip_x $x $nf $i] $y
-    }
-    rect metal2 [expr {$first - 0.15}] [expr {$y - 0.15}] [expr {$x_out + 0.13}] [expr {$y + 0.15}]
-}
-
-drc off
-snap internal
-
-# A npath_powerdown.mag left by an earlier run would be read back and drawn over
-file delete -force {*}[glob -nocomplain npath_powerdown*.mag]
-load npath_powerdown
-
 # Per finger widths and half widths of the two inverters
 set pitch [expr {$length + 0.38}]
 foreach i {0 1} {
@@ -120,27 +57,32 @@ foreach i {0 1} {
     set p [lindex $nfp $i]
     set yn [expr {$gate_n_top - [lindex $wfn $i] / 2.0 - 0.205}]
     set yp [expr {$gate_p_bottom + [lindex $wfp $i] / 2.0 + 0.205}]
-    set x_out [strip_x $x [expr {max($n, $p)}] [expr {max($n, $p)}]]
+    set x_out [strip_x $x $length [expr {max($n, $p)}] [expr {max($n, $p)}]]
     lappend x_outs $x_out
 
-    device mn[expr {$i + 1}] sg13_lv_nmos [lindex $wfn $i] $n $x $yn top
-    device mp[expr {$i + 1}] sg13_lv_pmos [lindex $wfp $i] $p $x $yp bottom
+    # Gate contacts on one side only, so the far ends of the strips stay
+    # open for wiring. No guard ring: the tap rows under the rails tie the
+    # well and the substrate.
+    set name mn[expr {$i + 1}]
+    place [mos npath_powerdown_$name nmos [lindex $wfn $i] $length $n top] $name $x $yn
+    set name mp[expr {$i + 1}]
+    place [mos npath_powerdown_$name pmos [lindex $wfp $i] $length $p bottom] $name $x $yp
 
     for {set s 0} {$s <= $n} {incr s 2} {
-        set xs_strip [strip_x $x $n $s]
+        set xs_strip [strip_x $x $length $n $s]
         rect metal1 [expr {$xs_strip - 0.13}] $rail [expr {$xs_strip + 0.13}] [expr {$gate_n_top - [lindex $wfn $i] - 0.23}]
     }
     for {set s 0} {$s <= $p} {incr s 2} {
-        set xs_strip [strip_x $x $p $s]
+        set xs_strip [strip_x $x $length $p $s]
         rect metal1 [expr {$xs_strip - 0.13}] [expr {$gate_p_bottom + [lindex $wfp $i] + 0.23}] [expr {$xs_strip + 0.13}] $rail_top_bottom
     }
 
-    drain_strap $x $n [expr {$strip_n_top - 0.15}] $x_out
-    drain_strap $x $p [expr {$strip_p_bottom + 0.15}] $x_out
+    drain_strap $x $length $n [expr {$strip_n_top - 0.15}] [expr {$x_out + 0.13}]
+    drain_strap $x $length $p [expr {$strip_p_bottom + 0.15}] [expr {$x_out + 0.13}]
     rect metal2 [expr {$x_out - 0.13}] [expr {$strip_n_top - 0.3}] [expr {$x_out + 0.13}] [expr {$strip_p_bottom + 0.3}]
 
     rect metal1 [expr {$x - 0.45}] [expr {$gate_n_top - 0.16}] [expr {$x + 0.1}] [expr {$gate_p_bottom + 0.16}]
-    via1 [expr {$x - 0.3}] $ymid
+    cut via1 [expr {$x - 0.3}] $ymid
 }
 set x1 [lindex $xs 0]
 set x2 [lindex $xs 1]
@@ -157,18 +99,13 @@ rect metal2 [expr {$out1 - 0.13}] [expr {$ysleep - 0.13}] $width [expr {$ysleep 
 rect metal2 [expr {$out2 - 0.13}] [expr {$ymid - 0.13}] $width [expr {$ymid + 0.13}]
 
 # Ports
-port_label en metal2 0 [expr {$ymid - 0.13}] 0.2 [expr {$ymid + 0.13}] w
-port_label en_ring metal2 [expr {$width - 0.2}] [expr {$ymid - 0.13}] $width [expr {$ymid + 0.13}] e
-port_label sleep metal2 [expr {$width - 0.2}] [expr {$ysleep - 0.13}] $width [expr {$ysleep + 0.13}] e
-port_label vdd metal1 0 $rail_top_bottom $width $height n
-port_label vss metal1 0 0 $width $rail s
+pin en metal2 0 [expr {$ymid - 0.13}] 0.2 [expr {$ymid + 0.13}] 1 w
+pin en_ring metal2 [expr {$width - 0.2}] [expr {$ymid - 0.13}] $width [expr {$ymid + 0.13}] 2 e
+pin sleep metal2 [expr {$width - 0.2}] [expr {$ysleep - 0.13}] $width [expr {$ysleep + 0.13}] 3 e
+pin vdd metal1 0 $rail_top_bottom $width $height 4 n
+pin vss metal1 0 0 $width $rail 5 s
 
 puts [format "npath_powerdown: %.3f x %.3f um" $width $height]
 puts [format "port en metal2 x 0 y %.3f" $ymid]
 puts [format "port en_ring metal2 x %.3f y %.3f" $width $ymid]
 puts [format "port sleep metal2 x %.3f y %.3f" $width $ysleep]
-
-select top cell
-writeall force
-gds write npath_powerdown
-quit -noprompt

@@ -32,8 +32,6 @@ set nor_column 2.2
 set t_tap 0.9
 set u_tap 0.85
 set track_pitch 1.4
-set wire 0.2
-set via 0.2
 
 # Taps feeding each gate: q_k = NAND(x_a, y_b)
 set gate_x {1 3 5 2 4}
@@ -45,90 +43,14 @@ set gate_y {2 4 1 3 5}
 set rows {vss u1 u2 u3 sleep u4 u5 vss}
 set groups {u1 a u2 a u3 a u4 b u5 b}
 
-# Kit generator geometry for two fingers: strips at 0 and +-strip_dx, and
-# with the gate row on one side the device centre sits contact_shift off
-# the middle of the diffusion, away from the gate row.
+# Kit generator geometry for two fingers: strips at 0 and +-strip_dx
 set strip_dx [expr {$length + 0.38}]
-set contact_shift 0.095
-
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# Wires run 0.15 past their end points, which gives a via there its end
-# enclosure.
-proc hwire {layer y x1 x2} {
-    set half [expr {$::wire / 2.0}]
-    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + 0.15}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2} {
-    set half [expr {$::wire / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
-}
-
-proc cut {layer x y} {
-    set half [expr {$::via / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
 
 # A vertical on Metal3 landing on a Metal1 gate pad through Metal2
 proc landing {x y} {
     pad metal2 $x $y 0.2
     cut via1 $x $y
     cut via2 $x $y
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
-# Kit devices, each drawn into a cell named after this block
-proc device {name gencell args} {
-    set parameters [magic::gencell_defaults $gencell sg13g2 [dict create {*}$args]]
-    cellname create $name
-    pushstack $name
-    sg13g2::${gencell}_draw $parameters
-    property library sg13g2
-    property gencell $gencell
-    property parameters $parameters
-    popstack
-    return $name
-}
-
-proc place {cell name x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-    select clear
-}
-
-# NMOS with its gate row on top and the diffusion top at y, PMOS with its
-# gate row below and the diffusion bottom at y
-proc nmos {kind name x top} {
-    set w $::width($kind)
-    place $::cell($kind) $name $x [expr {$top - $w / 2.0 + $::contact_shift}]
-}
-
-proc pmos {kind name x bottom} {
-    set w $::width($kind)
-    place $::cell($kind) $name $x [expr {$bottom + $w / 2.0 - $::contact_shift}]
 }
 
 # Gate bars of the NMOS (top) and PMOS (bottom) of one column, joined by a
@@ -171,28 +93,15 @@ proc strap {x y1 y2 ends} {
     }
 }
 
-# Magic would read back files of an earlier run from the shared build folder
-# and draw over them, so this block's own cells start from nothing.
-foreach file [glob -nocomplain npath_pulses.mag npath_pulses_*.mag] {
-    file delete $file
-}
-
-drc off
-snap internal
-units microns
-
-set nmos_args [list l $length nf $fingers guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0]
-set pmos_args [list l $length nf $fingers guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 topc 0 botc 1]
+# Kit devices, NMOS with the gate row on top and PMOS with it below
 foreach {name type w} [list \
         pu pmos $tap_pu_w nu nmos $tap_nu_w px pmos $tap_px_w nx nmos $tap_nx_w \
         pa pmos $tap_pa_w pb pmos $tap_pb_w na nmos $tap_na_w nb nmos $tap_nb_w \
         gpa pmos $gate_pa_w gpb pmos $gate_pb_w gna nmos $gate_na_w gnb nmos $gate_nb_w] {
-    set finger_w [expr {double($w) / $fingers}]
-    set width($name) $finger_w
-    set cell($name) [device npath_pulses_$name sg13_lv_$type w $finger_w {*}[set ${type}_args]]
+    set width($name) [expr {double($w) / $fingers}]
+    set gate_row [expr {$type eq "nmos" ? "top" : "bottom"}]
+    set cell($name) [mos npath_pulses_$name $type $width($name) $length $fingers $gate_row]
 }
-load npath_pulses
-catch {cellname delete "(UNNAMED)"}
 
 # Vertical plan, bottom to top: vss rail, tap inverters, vdd rail,
 # crossbar, vss rail, column NMOS, column PMOS, vdd rail
@@ -245,8 +154,8 @@ foreach x $vdd_strap {
 set u_riser [dict create]
 for {set j 1} {$j <= 5} {incr j} {
     set x [expr {$tap_x0 + $tap_pitch * $j}]
-    nmos nu b${j}_mnu $x $tap_ntop
-    pmos pu b${j}_mpu $x $tap_pbottom
+    place_nmos $cell(nu) b${j}_mnu $x $tap_ntop
+    place_pmos $cell(pu) b${j}_mpu $x $tap_pbottom
     strips_down $x [expr {$tap_ntop - $width(nu)}] $rail
     strips_up $x [expr {$tap_pbottom + $width(pu)}] $tap_vdd
 
@@ -284,16 +193,16 @@ for {set k 1} {$k <= 5} {incr k} {
     set cnor [expr {$yin + $jog + $strip_dx}]
     set csleep [expr {$cnor + $nor_column}]
 
-    nmos nx c${k}_inv_mnx $cinv $col_ntop
-    pmos px c${k}_inv_mpx $cinv $col_pbottom
-    nmos gna c${k}_gate_mna $cx $col_ntop
-    pmos gpa c${k}_gate_mpa $cx $col_pbottom
-    nmos gnb c${k}_gate_mnb $cy $col_ntop
-    pmos gpb c${k}_gate_mpb $cy $col_pbottom
-    nmos na c${k}_nor_mna $cnor $col_ntop
-    pmos pb c${k}_nor_mpb $cnor $col_pbottom
-    nmos nb c${k}_nor_mnb $csleep $col_ntop
-    pmos pa c${k}_nor_mpa $csleep $col_pbottom
+    place_nmos $cell(nx) c${k}_inv_mnx $cinv $col_ntop
+    place_pmos $cell(px) c${k}_inv_mpx $cinv $col_pbottom
+    place_nmos $cell(gna) c${k}_gate_mna $cx $col_ntop
+    place_pmos $cell(gpa) c${k}_gate_mpa $cx $col_pbottom
+    place_nmos $cell(gnb) c${k}_gate_mnb $cy $col_ntop
+    place_pmos $cell(gpb) c${k}_gate_mpb $cy $col_pbottom
+    place_nmos $cell(na) c${k}_nor_mna $cnor $col_ntop
+    place_pmos $cell(pb) c${k}_nor_mpb $cnor $col_pbottom
+    place_nmos $cell(nb) c${k}_nor_mnb $csleep $col_ntop
+    place_pmos $cell(pa) c${k}_nor_mpa $csleep $col_pbottom
 
     # Sources to the rails
     set rail_top [expr {$col_vss + $rail}]
@@ -427,8 +336,3 @@ for {set i 0} {$i < [llength $rows]} {incr i} {
 pin vdd metal1 $left $col_vdd $right $height 12
 pin vss metal1 $left 0 $right $rail 13
 puts [format "npath_pulses: x %.3f to %.3f, y 0 to %.3f um" $left $right $height]
-
-select top cell
-writeall force
-gds write npath_pulses.gds
-quit -noprompt

@@ -15,99 +15,24 @@ set x_enable 2.6
 set rail_h 0.6
 set nmos_bottom 1.2
 set band 1.7
-set wire 0.2
-set via 0.2
 set gate_tap 0.55
 
 # Kit generator geometry: the strips of a two-finger device sit at 0 and
-# +-strip_dx, and its gate row lies gate_dy beyond the diffusion. With the
-# gate row on one side only, the generator centres the cell on the poly, so
-# the diffusion is shifted by contact_shift away from the gate row.
+# +-strip_dx, and its gate row lies gate_dy beyond the diffusion.
 set strip_dx 0.51
 set gate_dy 0.22
-set contact_shift 0.095
 
-proc um {value} {
-    return [format "%.3fum" $value]
+# Each device in a cell of its own. PMOS with the gate row below, NMOS with
+# the gate row above.
+proc pull_up {name x} {
+    global pmos_w length pmos_bottom
+    place_pmos [mos npath_ring_$name pmos $pmos_w $length 2 bottom] $name $x $pmos_bottom
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
+proc pull_down {name x w} {
+    global length nmos_top
+    place_nmos [mos npath_ring_$name nmos $w $length 2 top] $name $x $nmos_top
 }
-
-# Wires run 0.15 past their end points, which gives a via there its end
-# enclosure of 0.05.
-proc hwire {layer y x1 x2} {
-    set half [expr {$::wire / 2.0}]
-    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + 0.15}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2} {
-    set half [expr {$::wire / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
-}
-
-proc cut {layer x y} {
-    set half [expr {$::via / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
-# Place a generated cell with its own origin at (x, y). The cell is named
-# after this leaf, so that the core, which reads every leaf into one run,
-# never mixes up two generated cells of one name.
-proc place {name gencell x y args} {
-    set def npath_ring_$name
-    set parameters [magic::gencell_defaults $gencell sg13g2 [dict create {*}$args]]
-    cellname create $def
-    pushstack $def
-    sg13g2::${gencell}_draw $parameters
-    property library sg13g2
-    property gencell $gencell
-    property parameters $parameters
-    popstack
-    box values 0 0 0 0
-    getcell $def child 0 0 parent [um $x] [um $y]
-    identify $name
-    select clear
-}
-
-# PMOS with the gate row below, NMOS with the gate row above
-proc pmos {name x} {
-    global pmos_w length pmos_bottom contact_shift
-    place $name sg13_lv_pmos $x [expr {$pmos_bottom + $pmos_w / 2.0 - $contact_shift}] \
-        w $pmos_w l $length nf 2 guard 0 conn_gates 1 \
-        viasrc 0 viadrn 0 viagate 0 topc 0 botc 1
-}
-
-proc nmos {name x w} {
-    global length nmos_top contact_shift
-    place $name sg13_lv_nmos $x [expr {$nmos_top - $w / 2.0 + $contact_shift}] \
-        w $w l $length nf 2 guard 0 conn_gates 1 \
-        viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
-}
-
-file delete -force {*}[glob -nocomplain npath_ring*.mag]
-load npath_ring
-catch {cellname delete "(UNNAMED)"}
-drc off
-snap internal
 
 # Rows: the NMOS share a top edge, the PMOS a bottom edge, and the gate
 # rows face each other across the band that holds the guard ring and the
@@ -153,15 +78,15 @@ set cap_y [expr {$nmos_bottom + $cap_plate / 2.0}]
 set cell_right [expr {$cap_x + $cap_plate / 2.0 + 0.6}]
 
 # Devices
-pmos Mp1a $x_enable
-nmos Mn1b $x_enable $nand_nmos_w
-pmos Mp1b $x_t1
-nmos Mn1a $x_t1 $nand_nmos_w
+pull_up Mp1a $x_enable
+pull_down Mn1b $x_enable $nand_nmos_w
+pull_up Mp1b $x_t1
+pull_down Mn1a $x_t1 $nand_nmos_w
 for {set k 2} {$k <= 5} {incr k} {
-    pmos Mp$k [lindex $x_stage [expr {$k - 1}]]
-    nmos Mn$k [lindex $x_stage [expr {$k - 1}]] $nmos_w
+    pull_up Mp$k [lindex $x_stage [expr {$k - 1}]]
+    pull_down Mn$k [lindex $x_stage [expr {$k - 1}]] $nmos_w
 }
-place Ct cap_cmim $cap_x $cap_y w $ct_size l $ct_size
+place [device npath_ring_Ct cap_cmim w $ct_size l $ct_size] Ct $cap_x $cap_y
 
 # Rails: vss along the bottom over a substrate tap, vdd along the top
 rect m1 0 0 $cell_right $rail_h
@@ -310,8 +235,3 @@ pin vdd m1 0 [expr {$vdd_y - $rail_h / 2.0}] $cell_right $cell_top 8
 pin vss m1 0 0 $cell_right $rail_h 9
 
 puts "taps t1 to t5 at x = $x_stage um, cell [format %.2f $cell_right] x [format %.2f $cell_top] um"
-
-select top cell
-writeall force
-gds write npath_ring.gds
-quit -noprompt

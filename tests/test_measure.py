@@ -423,9 +423,29 @@ def test_plots_from_bench(bench, tmp_path):
     from npath import plots
     folder = tmp_path / "tt"
     shutil.copytree(bench, folder)
+    shutil.copy(CASES / "cells_extracted.spice", folder / "cells.spice")
     assert plots.main(["plots", str(folder), str(tmp_path / "out")]) == 0
     for name in ("gates_tt.png", "settling_tt.png"):
         assert (tmp_path / "out" / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plots_netlist_source(bench, tmp_path):
+    from npath import plots
+    shutil.copy(CASES / "cells_extracted.spice", tmp_path / "cells.spice")
+    assert plots.netlist_source(tmp_path) == "extracted"
+    shutil.copy(CASES / "cells_schematic.spice", tmp_path / "cells.spice")
+    assert plots.netlist_source(tmp_path) == "schematic"
+    (tmp_path / "cells.spice").write_text("* nothing here\n")
+    with pytest.raises(MeasurementError, match="no npath_core"):
+        plots.netlist_source(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(MeasurementError, match="cannot read cells.spice"):
+        plots.netlist_source(tmp_path)
+
+    # a run folder without cells.spice makes no plot
+    folder = tmp_path / "tt"
+    shutil.copytree(bench, folder)
+    assert plots.main(["plots", str(folder), str(tmp_path / "out")]) == 1
 
 
 def test_plots_missing_run(tmp_path):

@@ -18,28 +18,60 @@ sleep between pulses. The design follows the paper "Inductorless tunable SC
 
 ## How it works
 
-Each of the five paths in the bank is an input NMOS switch, an RC ladder
-(rppd R1 of 30 Ω, cap_cmim C1 of 0.39 pF, rppd R2 of 300 Ω, cap_cmim C2 of
-0.8 pF) and an output NMOS switch on the same phase. A path is connected once a
-period, so the ladder's low-pass response is translated to a band around the
-clock frequency.
+Each of the five paths in the bank is an input NMOS switch (12 um), an RC
+ladder (rppd R1 of 17 Ω, cap_cmim C1 of 0.39 pF, rppd R2 of 230 Ω, cap_cmim C2
+of 1.03 pF) and an output NMOS switch (4 um) on the same phase. A path is
+connected once a period, so the ladder's low-pass response is translated to a
+band around the clock frequency. The switches are small so that one inverter
+can swing their gates fully within a pulse at the slow corners, and C2 is
+large because the lower side of the band at a slow clock is set by the DC
+passband, which C2 holds down.
 
 The ring is a NAND (for enable) and four inverters, every PMOS in one n-well
 on `tune`. Its taps t1 to t5 are square waves a tenth of a period apart. Each
-tap has a buffer that gives a start signal (the tap through two inverters) and
-a stop signal (through an inverter and a NOR with `sleep`). Phase k is the NAND
-of one tap's start signal and the next tap's stop signal, so its pulse runs
-from the rise of tap k to the fall of tap k+1, and the phases come out in the
-order t1, t3, t5, t2, t4. One large inverter per phase drives the two switch
-gates of its path. In power-down `sleep` holds every stop signal low, so every
+tap has an inverter (u), and from it a start signal (x, a second inverter) and
+a stop signal (y, a NOR with `sleep`). Phase k is the NAND of one tap's start
+signal and the next tap's stop signal, so its pulse runs from the rise of
+tap k to the fall of tap k+1, and the phases come out in the order t1, t3, t5,
+t2, t4. One inverter per phase (16 um and 6 um) drives the two switch gates
+of its path. In power-down `sleep` holds every stop signal low, so every
 switch is open, and `en_ring` low stops the ring in a known state.
 
 The pulse is formed two gates before the switch, because a narrow pulse does
-not survive a longer taper in this process (the design failures notes in
-`doc/failures.rst` give the figures). The price is that the pulses are wider
-than a fifth of the period and neighbouring gates overlap. The filter still
-meets every transistor row except ring start-up at the slow corners, but the
-non-overlap is open.
+not survive a longer taper in this process, so the drivers are single
+inverters rather than the tapered drivers of the specification's block list.
+The price is that the pulses are wider than a fifth of the period and
+neighbouring gates overlap. The filter meets every row of the specification
+that is built, but the non-overlap is open (`doc/failures.rst` gives the
+three attempts and the figures).
+
+## Layout
+
+The whole core `npath_core` is drawn in Magic from the kit's device
+generators. `make layout` runs one Magic script, `layout/npath_core.tcl`,
+which holds the shared drawing procedures, draws each leaf from its own file
+in `layout/` and then stacks the leaves into the core, writing a GDS file for
+every cell. From the top: the bank, the drivers, the pulse generator, and
+the ring with the power-down block at the far left.
+
+- The bank is five identical paths at a 30 um pitch, with a column of dummy
+  switches at each end. Both switches of a path sit at the bottom, so its
+  phase strap is short, and the `in` and `out` buses run across all five with
+  a vss shield between them.
+- The drivers sit in a strip under the bank, one under each path, and the
+  pulse generator's five gates sit under them in the same columns, so every
+  phase strap is the same length on the same layers.
+- The ring is one row of five stages with equal tap wiring. Its PMOS share
+  one n-well on `tune`, ringed by a substrate guard tied to vss.
+- The five ring taps fan out to the pulse generator's tap inverters over
+  routes of equal length, with a detour where a tap's own offset is short.
+- Each leaf keeps its own vdd, brought out as a pin of the core, and every
+  vss rail reaches one spine on the left.
+
+![Core layout](doc/core_layout.png)
+
+The drawn core, 199 um by 139 um (`make plots`, which runs
+`layout/picture.py` on `build/layout/npath_core.gds`).
 
 ## Ports
 
@@ -51,89 +83,129 @@ non-overlap is open.
 | tune | input | ring PMOS n-well, 0.7 to 1.2 V, through 1 kΩ |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
+The core has a vdd pin for each block (`vdd_pd`, `vdd_ring`, `vdd_pulses`,
+`vdd_drivers`), which the top level ties together.
+
 ## Results
 
-Every figure below is from the schematic netlists (xschem leaves, SPICE top
-level with estimated wire loads), run by `signoff run signoff/npath.toml` on
-the configuration `signoff/npath.toml`, unless the row names another run.
-Nothing is drawn yet, so no figure is extracted, and the model does not exist
-yet. The mid tune is 0.95 V.
+Every figure below comes from the whole core as drawn and extracted by Magic,
+run by `signoff run signoff/npath.toml` on the configuration
+`signoff/npath.toml` at the five corners and ten tt mismatch samples, unless
+the row names another run. The mid tune is 0.95 V. The model does not exist
+yet, so no figure is the model's.
 
 | Figure | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
-| Centre frequency | 3.15 to 3.85 GHz at tt | 3.47 GHz | | tuning bench |
-| Tuning span, 0.7 to 1.2 V | at least 6% | 11.7% | 10.9% (ff_hot) | tuning bench |
-| Insertion loss | at most 8 dB | 0.69 dB | 3.07 dB (ff_hot) | filter bench |
-| Insertion loss, 10 mismatch samples | at most 8 dB | 1.13 dB worst | | filter bench |
-| Rejection at fc ± 1.5 GHz, transistors | at least 10 dB | 15.1 dB | 11.1 dB (ss_hot) | filter bench |
+| Centre frequency | 3.15 to 3.85 GHz at tt | 3.51 GHz | | tuning bench |
+| Tuning span, 0.7 to 1.2 V | at least 6% | 12.2% | 11.4% (ff_hot) | tuning bench |
+| Insertion loss | at most 8 dB | 1.25 dB | 3.07 dB (ff_hot) | filter bench |
+| Insertion loss, 10 mismatch samples | at most 8 dB | 1.76 dB worst | | filter bench |
+| Rejection at fc ± 1.5 GHz, transistors | at least 10 dB | 16.5 dB | 11.5 dB (ss_hot) | filter bench |
 | Rejection, model | at least 10 dB | not built | | model bench |
-| Enable to 1 dB settling | at most 10 ns | 2.78 ns | 4.23 ns (ss_cold) | filter bench |
-| Ring start-up, full-swing pulse on all gates | at most 2 ns | 0.67 ns | not reached at ss_cold and ss_hot | filter bench |
-| Supply power | at most 10 mW at tt | 8.72 mW | | filter bench |
-| Power-down VDD current | at most 10 uA at ff_hot | | 1.43 uA (ff_hot) | sleep bench |
-| Power-down tune-pin current | reported | | -0.025 uA (ff_hot), flowing out of the pin | sleep bench |
-| Gate overlap above 0.25 V | none | 42 ps | 52 ps (ss_hot) | filter bench |
+| Enable to 1 dB settling | at most 10 ns | 2.45 ns | 3.92 ns (ss_hot) | filter bench |
+| Ring start-up, full-swing pulse on all gates | at most 2 ns | 0.53 ns | 0.84 ns (ss_hot) | filter bench |
+| Ring start-up, 10 mismatch samples | at most 2 ns | 0.53 ns worst | | filter bench |
+| Supply power | at most 10 mW at tt | 8.01 mW | | filter bench |
+| Power-down VDD current | at most 10 uA at ff_hot | | 1.31 uA (ff_hot) | sleep bench |
+| Power-down tune-pin current | reported | | -0.02 uA (ff_hot), flowing out of the pin | sleep bench |
+| Gate overlap above 0.25 V | none | 51 ps | 73 ps (ss_hot) | filter bench |
+| -3 dB band | 0.5 GHz budget | 0.43 GHz | | `make bandwidth` |
 
-Over the corners the ring runs from 2.18 GHz (ss_hot) to 5.28 GHz (ff_cold).
-The power at tt splits into ring 2.07 mW, pulse generator 5.18 mW, drivers
-1.47 mW and power-down 0.001 mW (`make power`, the power bench at tt).
+Over the corners the ring runs from 2.17 GHz (ss_hot) to 5.42 GHz (ff_cold).
+The lowest switch-gate peak is 1.10 V at ss_hot, against 0.97 V for 0.9 vdd.
+The power at tt splits into ring 1.77 mW, pulse generator 5.12 mW, drivers
+1.11 mW and power-down under 0.01 mW (`make power`, the power bench at tt on
+the extracted core).
+
+`make bandwidth CORNER=tt` (a sign pair of nine tones from fc - 0.56 GHz to
+fc + 0.62 GHz, fitted jointly, on the extracted core) gives a -3 dB band of
+0.43 GHz, from 0.25 GHz under fc to 0.18 GHz over it, with a centre gain of
+-1.3 dB. The group delay is 930 ps at the centre and varies by 300 ps across
+the band. The band is under the 0.5 GHz that a UWB channel would want,
+because C2 was raised for the rejection at ss_hot (see the design failures
+notes).
+
+Each leaf also has a configuration of kind analog (`signoff/npath_ring.toml`
+and so on), which checks its DRC, LVS and extraction and runs its own block
+bench on the extracted leaf at tt, ss_hot and ff_cold.
+
+| Block | Row | tt | Worst of ss_hot and ff_cold |
+|---|---|---|---|
+| ring | tuning span of the ring alone, at least 6% | 12.2% | 12.3% (ff_cold) |
+| bank | R1 plus the input switch, 40 to 110 Ω | 75 Ω | 102 Ω (ss_hot) |
+| pulses | lowest switch-gate peak, at least 90% of vdd | | |
+| drivers | switch-gate peak for a fifth-period pulse, at least 90% of vdd | | |
+| power-down | enable to the ring's enable, at most 150 ps | 84 ps | 132 ps (ss_hot) |
+| core | tuning span of the whole core, at least 6% | 12.2% | 12.3% (ff_cold) |
 
 ![Switch gates at tt](doc/gates_tt.png)
 
-The switch gates at tt over one and a half periods (schematic, filter bench,
-`make plots`). The dotted line is 0.25 V, where a switch starts to conduct,
-and the dashed line is 0.9 vdd. Neighbouring gates overlap above 0.25 V.
+The switch gates at tt over one and a half periods (extracted core, filter
+bench, `make plots`). The dotted line is 0.25 V, where a switch starts to
+conduct, and the dashed line is 0.9 vdd. Neighbouring gates overlap above
+0.25 V.
 
 ![Settling after enable at tt](doc/settling_tt.png)
 
-The output after enable at tt (schematic, filter bench, `make plots`): the
-half difference of the sign pair, and the centre gain in a sliding window.
-Nothing reaches the output before enable.
+The output after enable at tt (extracted core, filter bench, `make plots`):
+the half difference of the sign pair, and the centre gain in a sliding
+window. Nothing reaches the output before enable.
 
 Open items, each with its figure and reason, are in `signoff/pending`, which
 CI prints. The design review findings and where each stands are in
-`doc/design_review.rst`.
+`doc/design_review.rst`, and the design failures on the way are in
+`doc/failures.rst`.
 
 ## Running it
 
-The project needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`
-(default `/opt/pdk`) and the sign-off tool `signoff`, all of which come with
-this kind of machine. Only `SIGNOFF PASS` on the last line of `signoff run` is
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+The project needs ngspice, xschem, Magic, the IHP SG13G2 kit under
+`$PDK_ROOT` (default `/opt/pdk`) and the sign-off tool `signoff`, all of which
+come with this kind of machine. Only `SIGNOFF PASS` on the last line of
+`signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`.
 
 Set up and run the main bench at the typical corner:
 
 ```
-python3 -m pip install numpy matplotlib pytest && make sim BENCH=filter CORNER=tt
+python3 -m pip install numpy matplotlib pytest klayout && make sim BENCH=filter CORNER=tt
 ```
 
-Run the tests (the measurement tests, then `signoff run` on every
-configuration in `signoff/`):
+This draws and extracts the core, runs the filter bench at tt and its ten
+mismatch samples, and prints every figure and each row's verdict. It ends in
+`make: *** [Makefile:...: sim] Error 1`, because `signoff sim` exits non-zero
+while a row it runs is missed, and `gate_overlap` is missed at every corner.
+That row is listed in `signoff/pending` with its figure and reason.
+
+Run the tests (the measurement tests, then `signoff run` on the main
+configuration):
 
 ```
 make test
 ```
 
-`make netlist` writes the leaf netlists from the schematics into
-`build/netlist/`. Nothing generated is committed.
+CI (`.ci/run`) also runs `signoff run` on each leaf's and the core's
+configuration in `signoff/`. Outside CI, `make bandwidth` runs the nine-tone
+band and group-delay bench at one corner, `make power` splits the power by
+block, and `make crossings` runs each leaf's block bench at the crossings of
+the corners (`crossings/npath_crossings.toml`). Nothing generated is
+committed but the PNGs in `doc/`, which `make plots` writes.
 
 ## CPU time
 
-On one ngspice thread at tt, the filter bench (a 5 ns run and two 14 ns runs)
-takes 47 s, the tuning bench 27 s and the sleep bench 2 s, so a 25 ns
-whole-circuit transient takes about 35 s. The whole CI (`bash .ci/run` on a
-clean clone, with the planted fault and the ten mismatch samples) took 3.3
-minutes on eight cores, 20 CPU minutes in all.
+On one ngspice thread at tt, the filter bench on the extracted core (a 5 ns
+run and two 14 ns runs) takes 128 s, so a 25 ns transient takes about 97 s.
+The whole CI is timed below.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf schematics and their symbols |
-| `spice/npath_filter.spice` | top level, with the estimated wire loads |
-| `benches/` | ngspice decks: tuning, filter, sleep, power |
-| `npath/` | measurement code (tone fit, settling, pulse timing, power) |
+| `spice/` | the core (`npath_core.spice`) and the top level (`npath_filter.spice`) |
+| `layout/` | Magic scripts for each leaf and the core, the rppd marker fix and the layout picture |
+| `benches/` | ngspice decks: whole-circuit benches and each leaf's block bench |
+| `npath/` | measurement code (tone fit, settling, pulse timing and shape, band, power) |
 | `tests/` | measurement tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failures notes |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the crossings configuration, run outside CI |
+| `doc/` | design review table, design failures notes and plots |
