@@ -35,7 +35,7 @@ model does not exist yet, so no figure here is the model's.
      - tuning bench at all five corners; filter bench at every corner
      - Open for the model. On the extracted transistors the worse side is
        11.5 dB at ss_hot, where the ring runs at 2.17 GHz (under the
-       2.6 GHz budget), and 12.3 to 16.5 dB elsewhere. The model's
+       2.6 GHz budget), and 12.3 to 16.4 dB elsewhere. The model's
        reject_db is not built.
    * - DR2
      - A path is sampled once a period, so continuous-time poles overstate
@@ -90,7 +90,8 @@ model does not exist yet, so no figure here is the model's.
      - major
      - One fc run and one sign pair per corner.
      - ngspice on one thread at tt; the whole CI on eight cores
-     - Met. Timed in the README.
+     - Met. 128 s for the filter bench at tt on the extracted core, and
+       54 CPU minutes for the whole CI (611 s on eight cores).
    * - DR9
      - Swapping R2's width and length cannot move the rejection enough to be
        caught.
@@ -113,7 +114,7 @@ model does not exist yet, so no figure here is the model's.
      - loss_db is listed in the filter bench's as_printed.
      - the insertion_loss verdict
      - Closed. Met at every corner, from -0.3 dB at ss_cold to 3.1 dB at
-       ff_hot.
+       ff_hot, and 2.1 dB worst over the mismatch samples.
    * - R1
      - The binding extracted rows would run on separately extracted leaves
        joined by ideal nets, while a tap short of 2 fF moves the ring by
@@ -158,8 +159,9 @@ model does not exist yet, so no figure here is the model's.
      - minor
      - One power budget, 8.0 mW at tt on the schematic.
      - ``make power`` at tt
-     - Met on the schematic (8.02 mW with the estimated wire loads) and
-       8.01 mW extracted.
+     - Missed by 0.02 mW. The kept clock path drew 8.02 mW on the
+       schematic with the estimated wire loads, before the ring was
+       centred, and the extracted core draws 8.01 mW.
    * - DR15
      - With only the core listed in the models configuration, the model
        cannot be fitted to the extracted leaves.
@@ -190,13 +192,15 @@ model does not exist yet, so no figure here is the model's.
        samples
      - Closed. The lowest gate peaks at 1.10 V at ss_hot and 1.09 V at
        ss_cold (0.97 V is 0.9 vdd), and every mismatch sample has a
-       full-swing pulse within 0.53 ns.
+       full-swing pulse within 0.53 ns of enable.
    * - CR2
      - 8.72 mW on the schematic against 10 mW extracted.
      - major
      - 8.0 mW at tt on the schematic before drawing.
      - supply_power on the extracted core; ``make power``
-     - Closed. 8.01 mW extracted at tt.
+     - Closed against the limit. 8.01 mW extracted at tt (ring 1.77, pulse
+       generator 5.12, drivers 1.11 mW, ``make power``), 2 mW under the
+       10 mW limit, and 0.02 mW over the 8.0 mW schematic budget (DR14).
    * - CR3
      - 11.1 dB of rejection at ss_hot on the lower side.
      - major
@@ -205,16 +209,18 @@ model does not exist yet, so no figure here is the model's.
      - selectivity at every corner; ``make bandwidth`` at tt
      - Partly met. C2 was raised to 1.03 pF (design failures notes), which
        gave 12.2 dB at ss_hot on the schematic before the ring was centred,
-       and 11.5 dB on the extracted core. The -3 dB band at tt fell to about
-       0.41 GHz, under the 0.5 GHz budget.
+       and 11.5 dB on the extracted core. The -3 dB band at tt fell to
+       0.43 GHz on the extracted core (``make bandwidth``), under the
+       0.5 GHz budget.
    * - CR4
      - No bench prints the tune-pin current while the ring runs.
      - major
      - The tuning bench prints it at each tune point, and the ring's tune
        well has its own guard ring.
      - tuning bench at every corner; DRC and LVS of the ring
-     - Closed. Under 0.3 uA in magnitude at every corner and tune point,
-       extracted.
+     - Closed. 4.4 uA flows out of the pin at 0.7 V tune at ff_hot, where
+       the PMOS sources forward-bias the well, and under 0.3 uA in
+       magnitude at every other corner and tune point, extracted.
    * - CR5
      - 8 ps of phase spacing error at tt.
      - minor
@@ -230,3 +236,47 @@ model does not exist yet, so no figure here is the model's.
      - gate_overlap; the README's design description
      - Open with DR6. The README describes the adjacent-tap pulse and the
        single-inverter drivers.
+
+Crossings
+---------
+
+Before the corners count as closed, each leaf's block bench was run once on
+its extracted leaf at the crossings that the specification's ranges allow
+(``make crossings``, which runs ``signoff run crossings/npath_crossings.toml
+--only spec``). Every row was met, so no block needed mending and no crossing
+was added as a row of the main configuration. The whole filter was not run at
+the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (block)
+     - tt
+     - ff, 85 C, 1.08 V, bcs
+     - ss, 85 C, 1.08 V, bcs
+     - ff, -40 C, 1.32 V, wcs
+   * - ring tuning span, at least 6%
+     - 12.1%
+     - 14.4%
+     - 13.8%
+     - 12.2%
+   * - R1 plus input switch, 40 to 110 ohm
+     - 75 ohm
+     - 89 ohm
+     - 100 ohm
+     - 64 ohm
+   * - lowest switch-gate peak (pulse generator), at least 90% of vdd
+     - 99.8%
+     - 96.1%
+     - 99.0%
+     - 98.7%
+   * - switch-gate peak (driver), at least 90% of vdd
+     - 107%
+     - 106%
+     - 101%
+     - 107%
+   * - enable to the ring's enable, at most 150 ps
+     - 83 ps
+     - 83 ps
+     - 132 ps
+     - 55 ps

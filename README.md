@@ -98,16 +98,17 @@ yet, so no figure is the model's.
 |---|---|---|---|---|
 | Centre frequency | 3.15 to 3.85 GHz at tt | 3.51 GHz | | tuning bench |
 | Tuning span, 0.7 to 1.2 V | at least 6% | 12.2% | 11.4% (ff_hot) | tuning bench |
-| Insertion loss | at most 8 dB | 1.25 dB | 3.07 dB (ff_hot) | filter bench |
-| Insertion loss, 10 mismatch samples | at most 8 dB | 1.76 dB worst | | filter bench |
-| Rejection at fc ± 1.5 GHz, transistors | at least 10 dB | 16.5 dB | 11.5 dB (ss_hot) | filter bench |
+| Tune-pin current while running | reported | 0.11 uA | 4.4 uA out of the pin (ff_hot, 0.7 V tune) | tuning bench |
+| Insertion loss | at most 8 dB | 1.30 dB | 3.10 dB (ff_hot) | filter bench |
+| Insertion loss, 10 mismatch samples | at most 8 dB | 2.12 dB worst | | filter bench |
+| Rejection at fc ± 1.5 GHz, transistors | at least 10 dB | 16.4 dB | 11.5 dB (ss_hot) | filter bench |
 | Rejection, model | at least 10 dB | not built | | model bench |
-| Enable to 1 dB settling | at most 10 ns | 2.45 ns | 3.92 ns (ss_hot) | filter bench |
+| Enable to 1 dB settling | at most 10 ns | 2.42 ns | 3.91 ns (ss_hot) | filter bench |
 | Ring start-up, full-swing pulse on all gates | at most 2 ns | 0.53 ns | 0.84 ns (ss_hot) | filter bench |
 | Ring start-up, 10 mismatch samples | at most 2 ns | 0.53 ns worst | | filter bench |
 | Supply power | at most 10 mW at tt | 8.01 mW | | filter bench |
 | Power-down VDD current | at most 10 uA at ff_hot | | 1.31 uA (ff_hot) | sleep bench |
-| Power-down tune-pin current | reported | | -0.02 uA (ff_hot), flowing out of the pin | sleep bench |
+| Power-down tune-pin current | reported | | 0.02 uA out of the pin (ff_hot) | sleep bench |
 | Gate overlap above 0.25 V | none | 51 ps | 73 ps (ss_hot) | filter bench |
 | -3 dB band | 0.5 GHz budget | 0.43 GHz | | `make bandwidth` |
 
@@ -129,14 +130,17 @@ Each leaf also has a configuration of kind analog (`signoff/npath_ring.toml`
 and so on), which checks its DRC, LVS and extraction and runs its own block
 bench on the extracted leaf at tt, ss_hot and ff_cold.
 
-| Block | Row | tt | Worst of ss_hot and ff_cold |
-|---|---|---|---|
-| ring | tuning span of the ring alone, at least 6% | 12.2% | 12.3% (ff_cold) |
-| bank | R1 plus the input switch, 40 to 110 Ω | 75 Ω | 102 Ω (ss_hot) |
-| pulses | lowest switch-gate peak, at least 90% of vdd | | |
-| drivers | switch-gate peak for a fifth-period pulse, at least 90% of vdd | | |
-| power-down | enable to the ring's enable, at most 150 ps | 84 ps | 132 ps (ss_hot) |
-| core | tuning span of the whole core, at least 6% | 12.2% | 12.3% (ff_cold) |
+| Block | Row | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| ring | tuning span of the ring alone, at least 6% | 12.3% | 13.9% | 12.4% |
+| bank | R1 plus the input switch, 40 to 110 Ω | 75 Ω | 102 Ω | 62 Ω |
+| pulses | lowest switch-gate peak, ring to bank, at least 90% of vdd | 101% | 101% | 100% |
+| drivers | switch-gate peak for a fifth-period pulse, at least 90% of vdd | 107% | 102% | 107% |
+| power-down | enable to the ring's enable, at most 150 ps | 82 ps | 129 ps | 55 ps |
+| core | tuning span of the whole core, at least 6% | 12.2% | 13.9% | 12.3% |
+
+A gate can peak above vdd, because it is kicked up through the driver's
+gate-drain capacitance when the pulse ends.
 
 ![Switch gates at tt](doc/gates_tt.png)
 
@@ -172,9 +176,11 @@ python3 -m pip install numpy matplotlib pytest klayout && make sim BENCH=filter 
 
 This draws and extracts the core, runs the filter bench at tt and its ten
 mismatch samples, and prints every figure and each row's verdict. It ends in
-`make: *** [Makefile:...: sim] Error 1`, because `signoff sim` exits non-zero
-while a row it runs is missed, and `gate_overlap` is missed at every corner.
-That row is listed in `signoff/pending` with its figure and reason.
+`make: *** [Makefile:51: sim] Error 1`, because `signoff sim` exits non-zero
+while any row it runs is missed, and `gate_overlap` is missed at every corner
+(`row gate_overlap, missed: 50.7062 ps (at most 0) at tt` just above). The
+other figures are still printed and valid. That row is listed in
+`signoff/pending` with its figure and reason.
 
 Run the tests (the measurement tests, then `signoff run` on the main
 configuration):
@@ -194,7 +200,10 @@ committed but the PNGs in `doc/`, which `make plots` writes.
 
 On one ngspice thread at tt, the filter bench on the extracted core (a 5 ns
 run and two 14 ns runs) takes 128 s, so a 25 ns transient takes about 97 s.
-The whole CI is timed below.
+The whole CI (`bash .ci/run` on a clean clone with an empty HOME, with every
+configuration, the ten mismatch samples and the three planted faults) took
+611 s on eight cores and 54 CPU minutes in all, as `.ci/run` prints at its
+end.
 
 ## Files
 
