@@ -37,7 +37,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 # GDS files go first, because Magic exits cleanly even when a script fails.
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: $(CELLS:%=layout/%.tcl)
+$(LAYOUTS) &: $(CELLS:%=layout/%.tcl) layout/extblock.py
 	@mkdir -p build/layout
 	rm -f $(LAYOUTS)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
@@ -55,9 +55,9 @@ test: netlist layout
 	signoff run signoff/npath.toml
 
 # Plots for the documents: the filter bench at one corner, and the core as
-# drawn
-# signoff sim exits non-zero while any row it runs is missed, so the plots
-# go on whenever the run left its records; the plotting code checks them.
+# drawn. signoff sim exits non-zero while any row it runs is missed, so the
+# plots go on whenever the run left its records, which the plotting code
+# checks.
 plots: netlist layout
 	signoff sim signoff/npath.toml filter --corner $(CORNER) --samples 0 \
 	  --out build/signoff/plots_$(CORNER) || \

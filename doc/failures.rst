@@ -234,4 +234,28 @@ With the ring at 12 um and 8 um the extracted core ran at 3.71 GHz at tt
 devices carry less gate overlap than the schematic's, which more than
 offsets the wiring. At 0.8 times those widths it ran at 3.44 GHz. The ring
 is now at 0.85 times (10.2 um and 6.8 um), and the extracted core runs at
-3.51 GHz.
+3.51 GHz. The ring drawn alone (``signoff sim signoff/npath_ring.toml ring``,
+before the resize) ran at 3.79 GHz extracted against 3.67 GHz on its
+schematic, and at 4.32 GHz with its extracted wiring capacitors taken out,
+so its own wiring costs about 12% and the schematic's devices already
+carry about that much more capacitance than the extracted ones.
+
+Resistor implant lost in a single Magic run
+-------------------------------------------
+
+When every leaf and the core were first drawn in one Magic run, the core's
+GDS came out without the pSD implant on the bank's resistors, so the EXTBlock
+marker was not added either and the resistors would have vanished from LVS.
+Magic writes an rppd's implant only the first time the cell goes into a GDS
+file in a run. The script now reads every leaf back from its .mag file before
+it builds the core, and an XOR of all six cells against the per-leaf runs
+shows no difference.
+
+Benches labelled as schematic
+-----------------------------
+
+With the core listed with its layout, signoff still reported every row of
+the main configuration as met "on the schematic", because the kit buffer
+that drives ``en`` in the benches had no layout. The netlists showed the
+core extracted. The buffer is now listed with the kit's own layout, so every
+cell in the benches is extracted and the rows are reported plainly.

@@ -321,9 +321,6 @@ def pulse_timing(time, gates, vdd, t_from, threshold=0.25):
         if not count:
             raise MeasurementError(f"no handover from phase {phase + 1} to phase {following + 1}")
 
-    # Width above threshold
-    widths_low = [shape["width_low_ps"] for shape in gate_shapes(time, gates, vdd, time[0], threshold)]
-
     # Neighbour overlap above threshold
     overlap = 0.0
     for phase in range(5):
@@ -339,7 +336,6 @@ def pulse_timing(time, gates, vdd, t_from, threshold=0.25):
 
     return {
         "width_ps": max(widths) * 1e12,
-        "width_low_ps": max(widths_low),
         "gap_ps": min(gaps) * 1e12,
         "overlap_ps": overlap * 1e12,
         "spacing_error_ps": max(spacing_errors) * 1e12,

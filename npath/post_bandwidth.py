@@ -7,19 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from npath.measure import MeasurementError, db, fit_tones, half_difference, read_wrdata
-from npath.post_filter import STEP, read_tones
+from npath.post_filter import STEP, fit_frequencies, read_tones
 
 KEYS = ("fc_hz", "amplitude_v", "t_fit_s", "offsets_hz")
-
-
-def fit_frequencies(fc, tones):
-    freqs = list(tones) + [m * fc for m in range(2, 6)]
-    for tone in tones:
-        for m in range(-5, 6):
-            product = abs(tone + m * fc)
-            if m != 0 and product > 0:
-                freqs.append(product)
-    return freqs
 
 
 def band_edge(offsets, gains_db, peak_db, side):

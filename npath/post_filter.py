@@ -59,10 +59,11 @@ def read_tones(path, keys=TONE_KEYS):
     return values
 
 
-def fit_frequencies(fc, f_lo, f_hi):
-    freqs = [fc, f_lo, f_hi]
+def fit_frequencies(fc, tones):
+    """The tones first, in their order, then the clock harmonics and every tone's mixing products."""
+    freqs = list(tones)
     freqs += [m * fc for m in range(2, 6)]
-    for tone in (fc, f_lo, f_hi):
+    for tone in tones:
         for m in range(-5, 6):
             product = abs(tone + m * fc)
             if m != 0 and product > 0:
@@ -81,7 +82,7 @@ def read_runs(folder):
 
 def output_envelope(tones, pos, neg):
     """Half difference of the sign pair and the centre tone's sliding-window amplitude."""
-    freqs = fit_frequencies(tones["fc_hz"], tones["f_lo_hz"], tones["f_hi_hz"])
+    freqs = fit_frequencies(tones["fc_hz"], [tones[key] for key in ("fc_hz", "f_lo_hz", "f_hi_hz")])
     time, out = half_difference((pos["time"], pos["v(out)"]), (neg["time"], neg["v(out)"]), STEP)
 
     # The window must hold more than a period of the lower tone, which at a slow
@@ -95,7 +96,7 @@ def measure(folder):
     tones, pos, neg = read_runs(folder)
     vdd = tones["vdd"]
     t_fit = tones["t_fit_s"]
-    freqs = fit_frequencies(tones["fc_hz"], tones["f_lo_hz"], tones["f_hi_hz"])
+    freqs = fit_frequencies(tones["fc_hz"], [tones[key] for key in ("fc_hz", "f_lo_hz", "f_hi_hz")])
 
     # Enable edge
     enables = crossings(pos["time"], pos["v(en)"], vdd / 2, "rise")
@@ -144,6 +145,7 @@ def measure(folder):
     gates = [pos[gate] for gate in GATES]
     figures.update(pulse_timing(pos["time"], gates, vdd, t_fit))
     shapes = gate_shapes(pos["time"], gates, vdd, t_fit)
+    figures["width_low_ps"] = max(shape["width_low_ps"] for shape in shapes)
     figures["swing_v"] = min(shape["peak_v"] for shape in shapes)
     for phase, shape in enumerate(shapes, start=1):
         figures[f"peak{phase}_v"] = shape["peak_v"]

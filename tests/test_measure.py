@@ -167,7 +167,6 @@ def test_pulse_timing(gap, shift):
     gates = ring(time, PERIOD, width, EDGE, PERIOD / 2, 11, shifts=(0, 0, shift, 0, 0))
     timing = pulse_timing(time, gates, VDD, 2 * PERIOD)
     assert timing["width_ps"] == pytest.approx(width * 1e12, abs=1e-3)
-    assert timing["width_low_ps"] == pytest.approx((width + EDGE_OVERLAP) * 1e12, abs=1e-3)
     assert timing["gap_ps"] == pytest.approx((gap - shift) * 1e12, abs=1e-3)
     assert timing["overlap_ps"] == pytest.approx(max(0.0, EDGE_OVERLAP - gap + shift) * 1e12, abs=1e-3)
     assert timing["spacing_error_ps"] == pytest.approx(shift * 1e12, abs=1e-3)
@@ -280,8 +279,8 @@ SUPPLY = {"pos": -5.0e-3, "neg": -5.5e-3}
 SETTLE = 1e-9 * math.log((math.e - 1) / (1 - 10 ** (-1 / 20)))
 
 FIGURES = ["gain_db", "loss_db", "reject_lo_db", "reject_hi_db", "reject_db", "settle_ns",
-           "start_ns", "power_mw", "width_ps", "width_low_ps", "gap_ps", "overlap_ps",
-           "spacing_error_ps", "period_ps", "swing_v"]
+           "start_ns", "power_mw", "width_ps", "gap_ps", "overlap_ps", "spacing_error_ps",
+           "period_ps", "width_low_ps", "swing_v"]
 FIGURES += [f"{name}{phase}_{unit}" for phase in range(1, 6)
             for name, unit in (("peak", "v"), ("width_low", "ps"), ("width_half", "ps"))]
 

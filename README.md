@@ -41,9 +41,10 @@ The pulse is formed two gates before the switch, because a narrow pulse does
 not survive a longer taper in this process, so the drivers are single
 inverters rather than the tapered drivers of the specification's block list.
 The price is that the pulses are wider than a fifth of the period and
-neighbouring gates overlap. The filter meets every row of the specification
-that is built, but the non-overlap is open (`doc/failures.rst` gives the
-three attempts and the figures).
+neighbouring gates overlap. On the extracted core the filter meets every
+binding row of the specification that can be judged before the model
+exists, but the project's own non-overlap row is open (`doc/failures.rst`
+gives the three attempts and the figures).
 
 ## Layout
 
