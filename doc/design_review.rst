@@ -91,7 +91,7 @@ model does not exist yet, so no figure here is the model's.
      - One fc run and one sign pair per corner.
      - ngspice on one thread at tt; the whole CI on eight cores
      - Met. 128 s for the filter bench at tt on the extracted core, and
-       54 CPU minutes for the whole CI (611 s on eight cores).
+       52 CPU minutes for the whole CI (591 s on eight cores).
    * - DR9
      - Swapping R2's width and length cannot move the rejection enough to be
        caught.

@@ -203,7 +203,7 @@ On one ngspice thread at tt, the filter bench on the extracted core (a 5 ns
 run and two 14 ns runs) takes 128 s, so a 25 ns transient takes about 97 s.
 The whole CI (`bash .ci/run` on a clean clone with an empty HOME, with every
 configuration, the ten mismatch samples and the three planted faults) took
-611 s on eight cores and 54 CPU minutes in all, as `.ci/run` prints at its
+591 s on eight cores and 52 CPU minutes in all, as `.ci/run` prints at its
 end.
 
 ## Files
