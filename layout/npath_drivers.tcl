@@ -84,10 +84,7 @@ for {set k 1} {$k <= $drivers} {incr k} {
 
     pin q$k metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.2 [expr {2 * $k - 1}] s
     pin p$k metal2 [expr {$x - 0.15}] [expr {$height - 0.2}] [expr {$x + 0.15}] $height [expr {2 * $k}] n
-    puts [format "port q$k metal2 x %.3f y 0" $x]
-    puts [format "port p$k metal2 x %.3f y %.3f" $x $height]
 }
 
 pin vdd metal1 $left $rail_top_bottom $right $height [expr {2 * $drivers + 1}] n
 pin vss metal1 $left 0 $right $rail [expr {2 * $drivers + 2}] s
-puts [format "npath_drivers: x %.3f to %.3f, y 0 to %.3f um" $left $right $height]

@@ -104,8 +104,3 @@ pin en_ring metal2 [expr {$width - 0.2}] [expr {$ymid - 0.13}] $width [expr {$ym
 pin sleep metal2 [expr {$width - 0.2}] [expr {$ysleep - 0.13}] $width [expr {$ysleep + 0.13}] 3 e
 pin vdd metal1 0 $rail_top_bottom $width $height 4 n
 pin vss metal1 0 0 $width $rail 5 s
-
-puts [format "npath_powerdown: %.3f x %.3f um" $width $height]
-puts [format "port en metal2 x 0 y %.3f" $ymid]
-puts [format "port en_ring metal2 x %.3f y %.3f" $width $ymid]
-puts [format "port sleep metal2 x %.3f y %.3f" $width $ysleep]

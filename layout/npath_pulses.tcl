@@ -172,7 +172,6 @@ for {set j 1} {$j <= 5} {incr j} {
 
     dict set u_riser $j $x
     pin t$j metal2 [expr {$xt - 0.1}] 0 [expr {$xt + 0.1}] 0.2 $j
-    puts [format "port t$j metal2 x %.3f y 0" $xt]
 }
 
 # Columns. From the left: the x inverter, the gate's x half (Mna, Mpa), its
@@ -271,7 +270,6 @@ for {set k 1} {$k <= 5} {incr k} {
     dict lappend u_drops $b $unor
     lappend sleep_drops $csleep
     pin q$k metal2 [expr {$xc - 0.15}] [expr {$height - 0.2}] [expr {$xc + 0.15}] $height [expr {6 + $k}]
-    puts [format "port q$k metal2 x %.3f y %.3f" $xc $height]
 }
 
 # Crossbar on Metal4. Every u has the same three Metal3 verticals through
@@ -319,7 +317,6 @@ for {set i 0} {$i < [llength $rows]} {incr i} {
         cut via2 $sleep_via $y
         cut via3 $sleep_via $y
         pin sleep metal2 $left [expr {$y - 0.15}] [expr {$left + 0.2}] [expr {$y + 0.15}] 6
-        puts [format "port sleep metal2 x %.3f y %.3f" $left $y]
     } else {
         set j [string range $name 1 end]
         lassign [dict get $extent [dict get $groups $name]] lo hi
@@ -328,11 +325,8 @@ for {set i 0} {$i < [llength $rows]} {incr i} {
         foreach x [concat [dict get $u_drops $j] [dict get $u_riser $j]] {
             cut via3 $x $y
         }
-        puts [format "wire $name track y %.3f x %.3f to %.3f, tap inverter at %.3f, columns at %s" \
-            $y $lo [expr {$lo + $run}] [dict get $u_riser $j] [dict get $u_drops $j]]
     }
 }
 
 pin vdd metal1 $left $col_vdd $right $height 12
 pin vss metal1 $left 0 $right $rail 13
-puts [format "npath_pulses: x %.3f to %.3f, y 0 to %.3f um" $left $right $height]

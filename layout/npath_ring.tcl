@@ -233,5 +233,3 @@ for {set k 1} {$k <= 5} {incr k} {
 }
 pin vdd m1 0 [expr {$vdd_y - $rail_h / 2.0}] $cell_right $cell_top 8
 pin vss m1 0 0 $cell_right $rail_h 9
-
-puts "taps t1 to t5 at x = $x_stage um, cell [format %.2f $cell_right] x [format %.2f $cell_top] um"
