@@ -11,7 +11,7 @@ BENCH ?= filter
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist layout sim test power plots bandwidth crossings clean
+.PHONY: all netlist layout sim test power plots bandwidth sweep output-node datasheet crossings clean
 
 all: netlist
 
@@ -75,6 +75,22 @@ power: netlist layout
 # -3 dB band and group delay from nine tones at one corner (outside CI)
 bandwidth: netlist layout
 	signoff sim signoff/npath.toml bandwidth --corner $(CORNER) --samples 0 --out build/signoff/bandwidth_$(CORNER)
+
+# Gain and phase from 1 to 10 GHz in three sign pairs at one corner (outside CI)
+sweep: netlist layout
+	signoff sim signoff/npath.toml sweep --corner $(CORNER) --samples 0 --out build/signoff/sweep_$(CORNER)
+
+# Centre gain at about 100 fF and 10 fF of load, whole circuit against the
+# model (outside CI)
+output-node: netlist layout
+	signoff sim signoff/npath.toml output_node --corner $(CORNER) --samples 0 --out build/signoff/output_node_$(CORNER)
+
+# The datasheet and its plots: the sign-off run, the runs outside CI at tt,
+# then the generator, which fails if any run it reads is missing
+datasheet: netlist layout
+	signoff run signoff/npath.toml
+	$(MAKE) sweep bandwidth power output-node plots CORNER=tt
+	$(PYTHON) -m npath.datasheet --root . --out doc
 
 # Each leaf's block bench at the crossings of the corners (outside CI)
 crossings: netlist layout

@@ -17,8 +17,11 @@ def db(x):
 
 # Records
 
-def read_wrdata(path, columns, min_stop=None):
-    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into name -> array."""
+def read_wrdata(path, columns, min_stop=None, scale="time", complex_values=False):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into name -> array.
+
+    An ac analysis writes each vector as two columns under one name, its real
+    and imaginary parts, which complex_values joins."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -29,7 +32,8 @@ def read_wrdata(path, columns, min_stop=None):
     if not lines:
         raise MeasurementError(f"{path}: empty file")
 
-    expected = ["time"] + list(columns)
+    width = 2 if complex_values else 1
+    expected = [scale] + [name for name in columns for _ in range(width)]
     header = lines[0].split()
     if [name.lower() for name in header] != [name.lower() for name in expected]:
         raise MeasurementError(
@@ -63,15 +67,16 @@ def read_wrdata(path, columns, min_stop=None):
     steps = np.diff(time)
     if (steps <= 0).any():
         number = int(np.flatnonzero(steps <= 0)[0]) + 3
-        raise MeasurementError(f"{path}: time does not increase at line {number}")
+        raise MeasurementError(f"{path}: {scale} does not increase at line {number}")
 
     if min_stop is not None and time[-1] < min_stop * (1 - 1e-9):
         raise MeasurementError(
             f"{path}: record stops at {time[-1]:.6g} s, before the required {min_stop:.6g} s")
 
-    record = {"time": time}
-    for index, name in enumerate(columns, start=1):
-        record[name] = data[:, index]
+    record = {scale: time}
+    for index, name in enumerate(columns):
+        column = 1 + width * index
+        record[name] = data[:, column] + 1j * data[:, column + 1] if complex_values else data[:, column]
     return record
 
 

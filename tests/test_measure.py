@@ -106,7 +106,7 @@ def test_envelope_matches_window_fit():
     time = np.arange(10001) * 1e-12
     signal = three_tones(time)
     ends, amplitudes = envelope(time, signal, TONES, 0, 1e-9, 25e-12)
-    assert ends[0] == pytest.approx(1e-9) and ends[1] - ends[0] == pytest.approx(25e-12)
+    assert ends[0] == pytest.approx(1e-9, rel=1e-9, abs=0) and ends[1] - ends[0] == pytest.approx(25e-12, rel=1e-9, abs=0)
     window = slice(40 * 25, 40 * 25 + 1001)
     phasors, _ = fit_tones(time[window], signal[window], TONES)
     assert amplitudes[40] == pytest.approx(abs(phasors[0]), rel=1e-9)
@@ -209,7 +209,7 @@ def test_gate_shapes_no_pulse():
 def test_first_full_pulse_end():
     time = np.arange(0, 2e-9, 0.5e-12)
     gate = pulses(time, [0.2e-9, 0.6e-9], 100e-12, 40e-12, peaks=[0.6 * VDD, VDD])
-    assert first_full_pulse_end(time, gate, 0.1e-9, VDD) == pytest.approx(0.6e-9 + 176e-12)
+    assert first_full_pulse_end(time, gate, 0.1e-9, VDD) == pytest.approx(0.6e-9 + 176e-12, abs=0)
 
     stuck = np.interp(time, [0.5e-9, 0.54e-9], [0.0, VDD])
     with pytest.raises(MeasurementError, match="never falls"):
