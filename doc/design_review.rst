@@ -11,8 +11,10 @@ Unless a row names another run, figures come from the whole core as drawn
 and extracted by Magic (the layout of ``npath_core``, with every leaf and the
 wiring between them), run by ``signoff run signoff/npath.toml`` at the five
 corners and ten tt mismatch samples. Figures marked schematic come from hand
-runs of the same benches on the xschem netlists, outside the repository. The
-model does not exist yet, so no figure here is the model's.
+runs of the same benches on the xschem netlists, outside the repository.
+Figures marked model come from the model bench of the same run, which fits
+the sampled five-path model at each corner to block simulations of the
+extracted leaves.
 
 .. list-table::
    :header-rows: 1
@@ -33,26 +35,35 @@ model does not exist yet, so no figure here is the model's.
        resized on the transistors at the slow corner (C2 1.03 pF, R2
        230 ohm).
      - tuning bench at all five corners; filter bench at every corner
-     - Open for the model. On the extracted transistors the worse side is
-       11.5 dB at ss_hot, where the ring runs at 2.17 GHz (under the
-       2.6 GHz budget), and 12.3 to 16.4 dB elsewhere. The model's
-       reject_db is not built.
+     - Closed. The model gives 12.3 dB at ss_hot and 13.0 to 16.3 dB
+       elsewhere (model.reject_db, every corner met). On the extracted
+       transistors the worse side is 11.5 dB at ss_hot, where the ring runs
+       at 2.17 GHz (under the 2.6 GHz budget), and 12.3 to 16.4 dB
+       elsewhere, so the model reads 0.3 to 0.8 dB high.
    * - DR2
      - A path is sampled once a period, so continuous-time poles overstate
        the rejection.
      - major
      - The path is sized in transient runs of the sampled circuit, never
        from pole positions.
-     - the model's RC terms against the one-path bench (``benches/bank.sp``)
-     - Open. The bank bench prints R1, R2, C1, C2 and both switches'
-       on-resistance on the extracted bank. The model does not exist yet.
+     - the model's RC terms against the one-path bench (``benches/bank.sp``);
+       the model against an ideal-switch deck (``tests/test_model.py``)
+     - Closed. The model's bank fit gives R1 16.7 ohm, R2 235 ohm, C1
+       0.396 pF and C2 1.031 pF at tt, as the bank bench does (16.7, 235,
+       0.39 and 1.03). Against a transistor-free five-path deck with ideal
+       switches the model's centre gain and rejection agree within 0.001 dB
+       at 2.5, 3.5 and 4.5 GHz.
    * - DR3
      - The output node passes charge between paths, which costs 2 to 3 dB of
        centre gain that the planned model lacked.
      - blocker
      - The model must carry the output node as a state.
-     - 100 fF against 10 fF runs; agreement.delta_db
-     - Not built (model).
+     - 100 fF against 10 fF runs (``make output-node``); agreement.delta_db
+     - Closed. The model carries the output node as a state. With the load
+       cut from about 100 fF to 10 fF (146 fF to 56 fF at the node) the
+       centre gain rises by 2.06 dB on the extracted core and by 2.17 dB in
+       the model at tt, 0.11 dB apart. agreement.delta_db is 0.13 to
+       0.42 dB over the five corners.
    * - DR4
      - A ring loaded by two pulse-gate inputs runs under 3.15 GHz, and a gap
        made of a whole inverter leaves too short a pulse.
@@ -98,7 +109,9 @@ model does not exist yet, so no figure here is the model's.
      - blocker for the fault
      - The model's planted fault is C2 at a tenth of its area.
      - the fault's own entry
-     - Not built (model). Listed as fault_c2_tenth.
+     - Closed. ``tests/faults/c2_tenth.patch`` (schematic and layout
+       script) turns rejection from met to missed at every corner, 3.0 to
+       7.1 dB, on the model bench.
    * - DR10
      - Three tones in one window leak into each other's bins.
      - minor
@@ -170,9 +183,10 @@ model does not exist yet, so no figure here is the model's.
        configuration of kind analog with its block bench on the extracted
        leaf.
      - ``signoff/npath_*.toml``
-     - Open for the model. Each leaf's block bench (ring, one path, pulse
-       gate and driver, driver, power-down) runs on its extracted leaf
-       and prints the terms the model needs.
+     - Closed. The models configuration lists the bank, ring, pulse
+       generator and drivers with their layouts, and the model bench's
+       cells hold them as extracted. The C2 fault reaches the model through
+       the redrawn bank.
    * - DR16
      - A ring-well fault in the schematic alone is not seen once the core is
        simulated extracted.

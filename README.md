@@ -41,10 +41,10 @@ The pulse is formed two gates before the switch, because a narrow pulse does
 not survive a longer taper in this process, so the drivers are single
 inverters rather than the tapered drivers of the specification's block list.
 The price is that the pulses are wider than a fifth of the period and
-neighbouring gates overlap. On the extracted core the filter meets every
-binding row of the specification that can be judged before the model
-exists, but the project's own non-overlap row is open (`doc/failures.rst`
-gives the three attempts and the figures).
+neighbouring gates overlap. On the extracted core, and in the model fitted
+to the extracted leaves, the filter meets every binding row of the
+specification at every corner, but the project's own non-overlap row is open
+(`doc/failures.rst` gives the three attempts and the figures).
 
 ## Layout
 
@@ -74,6 +74,39 @@ the ring with the power-down block at the far left.
 The drawn core, 199 um by 139 um (`make plots`, which runs
 `layout/picture.py` on `build/layout/npath_core.gds`).
 
+## Model
+
+The Python model (`npath/model.py`) is the sampled five-path transfer
+function. It holds the five paths' ladders (C1 and C2 of each path), the input
+node and the output node as states of one linear system whose conductances
+follow the switch gates through one period. Each switch's conductance is its
+fitted on-resistance law, g = beta (vg - vt)^alpha, applied to a trapezoid
+gate of fitted peak, width, edges and position, so the rounded, overlapping
+pulses of the real clock path are in it, and the output node carries one
+path's charge into the next. With the period cut into 400 steps, in each of
+which the conductances are held, the state transition over one period gives
+the response at the tone's own frequency and at every clock harmonic, and
+the 1 to 10 GHz response in 10 MHz steps takes about 0.4 s.
+
+Its terms are fitted at each corner by the model bench (`npath/model_bench.py`),
+which simulates the drawn and extracted leaves through signoff's corner header:
+gate sweeps and ac runs of the bank for each path's switch laws, R1, R2, C1,
+C2 and the input and output node capacitances, and the ring, pulse generator,
+drivers and bank together at 0.7, 0.95 and 1.2 V of tune for the ring's
+frequency, its tuning law and the five gate waveforms. The wiring between the
+leaves comes from the core's extraction as capacitance to ground on each
+joining net. The bench never runs the whole circuit. It prints the rejection
+at fc +- 1.5 GHz, the centre gain, the -3 dB band, the group-delay variation
+across it and a noise figure. The noise figure is an estimate: `.noise` of one
+path of the extracted bank with its gate held at the fitted pulse peak, times
+the source noise that the clock harmonics fold onto fc in the model.
+
+The agreement bench runs the same model and the whole extracted core at the
+same corner, and compares the centre gain. A tone exactly at fc also reaches
+the output through its image at -fc, whose share depends on the tone's phase
+against the clock, so the bench runs the tone in sine, minus sine and cosine
+and separates the tone's own gain from the image, as the model gives it.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -92,8 +125,9 @@ The core has a vdd pin for each block (`vdd_pd`, `vdd_ring`, `vdd_pulses`,
 Every figure below comes from the whole core as drawn and extracted by Magic,
 run by `signoff run signoff/npath.toml` on the configuration
 `signoff/npath.toml` at the five corners and ten tt mismatch samples, unless
-the row names another run. The mid tune is 0.95 V. The model does not exist
-yet, so no figure is the model's.
+the row names another run. The mid tune is 0.95 V. Rows marked model come from
+the model bench of the same run, fitted at each corner to block simulations
+of the extracted leaves.
 
 | Figure | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
@@ -103,7 +137,12 @@ yet, so no figure is the model's.
 | Insertion loss | at most 8 dB | 1.30 dB | 3.10 dB (ff_hot) | filter bench |
 | Insertion loss, 10 mismatch samples | at most 8 dB | 2.12 dB worst | | filter bench |
 | Rejection at fc ± 1.5 GHz, transistors | at least 10 dB | 16.4 dB | 11.5 dB (ss_hot) | filter bench |
-| Rejection, model | at least 10 dB | not built | | model bench |
+| Rejection, model | at least 10 dB | 16.3 dB | 12.3 dB (ss_hot) | model bench (model) |
+| Centre gain, model against transistors | within 1 dB | 0.24 dB | 0.42 dB (ff_hot) | agreement bench (model and extracted core) |
+| -3 dB band, model | reported | 0.41 GHz | 0.26 GHz (ss_cold) | model bench (model) |
+| Group-delay variation in the band, model | at most 80 ps at tt (stretch) | 406 ps, unmet | | model bench (model) |
+| Noise figure, estimate from .noise | at most 12 dB at tt (stretch) | 10.4 dB | 11.4 dB (ss_hot) | model bench (model) |
+| Output-node check, 100 fF against 10 fF | model within 0.3 dB of the transistors | 0.11 dB | | `make output-node` at tt |
 | Enable to 1 dB settling | at most 10 ns | 2.42 ns | 3.91 ns (ss_hot) | filter bench |
 | Ring start-up, full-swing pulse on all gates | at most 2 ns | 0.53 ns | 0.84 ns (ss_hot) | filter bench |
 | Ring start-up, 10 mismatch samples | at most 2 ns | 0.53 ns worst | | filter bench |
@@ -156,6 +195,11 @@ The output after enable at tt (extracted core, filter bench, `make plots`):
 the half difference of the sign pair, and the centre gain in a sliding
 window. Nothing reaches the output before enable.
 
+The datasheet, `doc/datasheet.rst`, gives every row at every corner with its
+margin and source, the model's response, tuning law, UWB pulse response,
+harmonic responses, fitted terms, error budget and noise estimate, and the
+power by block. `make datasheet` writes it.
+
 Open items, each with its figure and reason, are in `signoff/pending`, which
 CI prints. The design review findings and where each stands are in
 `doc/design_review.rst`, and the design failures on the way are in
@@ -192,10 +236,23 @@ make test
 
 CI (`.ci/run`) also runs `signoff run` on each leaf's and the core's
 configuration in `signoff/`. Outside CI, `make bandwidth` runs the nine-tone
-band and group-delay bench at one corner, `make power` splits the power by
-block, and `make crossings` runs each leaf's block bench at the crossings of
-the corners (`crossings/npath_crossings.toml`). Nothing generated is
-committed but the PNGs in `doc/`, which `make plots` writes.
+band and group-delay bench at one corner, `make sweep` the transistor
+response from 1 to 10 GHz (21 tones in three sign pairs), `make power` splits
+the power by block, `make output-node` compares the centre gain at 100 fF and
+10 fF of load on the transistors and in the model, and `make crossings` runs
+each leaf's block bench at the crossings of the corners
+(`crossings/npath_crossings.toml`). All of these take `CORNER=...`.
+
+`make datasheet` runs `signoff run signoff/npath.toml`, then the runs above
+at tt, and writes `doc/datasheet.rst` with its plots from their records
+(`python3 -m npath.datasheet`). Nothing generated is committed but the
+datasheet and the PNGs in `doc/`, which `make datasheet` and `make plots`
+write.
+
+There is no synthesised logic in this circuit: the pulse generator, drivers
+and power-down are static gates at transistor level. So there is no
+OpenROAD flow yet. It comes with the frequency-locked loop that will set the
+tune pin from a reference.
 
 ## CPU time
 
@@ -213,9 +270,9 @@ end.
 | `xschem/` | leaf schematics and their symbols |
 | `spice/` | the core (`npath_core.spice`) and the top level (`npath_filter.spice`) |
 | `layout/` | Magic scripts for each leaf and the core, the rppd marker fix and the layout picture |
-| `benches/` | ngspice decks: whole-circuit benches and each leaf's block bench |
-| `npath/` | measurement code (tone fit, settling, pulse timing and shape, band, power) |
-| `tests/` | measurement tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `benches/` | ngspice decks: whole-circuit benches, each leaf's block bench and the model's block runs |
+| `npath/` | measurement code (tone fit, settling, pulse timing and shape, band, power), the model (`model.py`), its fit (`fit.py`), the model and agreement benches and the datasheet generator |
+| `tests/` | tests of the measurements and the model, their inputs in `tests/cases/` (among them an ideal-switch five-path deck), planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the crossings configuration, run outside CI |
-| `doc/` | design review table, design failures notes and plots |
+| `doc/` | datasheet, design review table, design failures notes and plots |
