@@ -39,13 +39,13 @@ save v(out) v(xdut.xcore.t1)
 * own each, because after a reset the operating point at ss_cold failed.
 let tone_v = @vtone[dc]
 if tone_v = 0
-  tran 1p 5n
+  tran 1p 4.5n
   let half = @vdd[dc] / 2
-  meas tran ring_period trig v(xdut.xcore.t1) val=$&half rise=3 targ v(xdut.xcore.t1) val=$&half rise=8
-  let fc_hz = floor(5 / ring_period / 1e6) * 1e6
+  meas tran ring_period trig v(xdut.xcore.t1) val=$&half rise=3 targ v(xdut.xcore.t1) val=$&half rise=7
+  let fc_hz = floor(4 / ring_period / 1e6) * 1e6
   echo "fc_hz $&fc_hz" > ring.txt
 else
-  tran 1p 9.5n
+  tran 1p 8.5n
   wrdata run.dat v(out)
 end
 .endc

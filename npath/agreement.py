@@ -15,6 +15,7 @@ from npath.post_filter import STEP, fit_frequencies, read_tones
 
 TONE_V = 33.3e-3
 T_FIT = 5.5e-9
+WINDOW = 3e-9
 
 # sine, minus sine and cosine, each (polarity, delay in periods)
 RUNS = {"pos": (1, 0.0), "neg": (-1, 0.0), "quad": (1, 0.75)}
@@ -33,7 +34,7 @@ def circuit_gain(folder):
     Returns fc, the gain |2 Y0| and the gain of the sine alone, in dB."""
     folder = Path(folder)
     tones = read_tones(folder / "tones.txt", ("fc_hz", "amplitude_v", "t_fit_s"))
-    stop = tones["t_fit_s"] + 3.5e-9
+    stop = tones["t_fit_s"] + WINDOW
     records = {name: read_wrdata(folder / f"{name}.dat", ["v(out)"], min_stop=stop) for name in ("pos", "neg", "quad")}
     pos, neg, quad = ((records[name]["time"], records[name]["v(out)"]) for name in ("pos", "neg", "quad"))
     time, sine = half_difference(pos, neg, STEP)

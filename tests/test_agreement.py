@@ -13,7 +13,7 @@ from npath.measure import MeasurementError, db
 FC = 3.412e9
 AMPLITUDE = 33.3e-3
 T_FIT = 5.5e-9
-T_STOP = T_FIT + 3.5e-9
+T_STOP = T_FIT + agreement.WINDOW
 
 # Centre gain and image, the image at two phases against it
 Y0 = 0.45 * np.exp(0.7j)
