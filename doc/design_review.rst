@@ -101,8 +101,9 @@ extracted leaves.
      - major
      - One fc run and one sign pair per corner.
      - ngspice on one thread at tt; the whole CI on eight cores
-     - Met. 128 s for the filter bench at tt on the extracted core, and
-       52 CPU minutes for the whole CI (591 s on eight cores).
+     - Met. 128 s for the filter bench at tt on the extracted core. With
+       the model and agreement benches and the C2 fault, the whole CI took
+       81 CPU minutes (940 s on eight cores).
    * - DR9
      - Swapping R2's width and length cannot move the rejection enough to be
        caught.

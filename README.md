@@ -86,7 +86,8 @@ pulses of the real clock path are in it, and the output node carries one
 path's charge into the next. With the period cut into 400 steps, in each of
 which the conductances are held, the state transition over one period gives
 the response at the tone's own frequency and at every clock harmonic, and
-the 1 to 10 GHz response in 10 MHz steps takes about 0.4 s.
+the 1 to 10 GHz response in 10 MHz steps (`model.transfer` on 901
+frequencies, one thread) took 0.38 s here.
 
 Its terms are fitted at each corner by the model bench (`npath/model_bench.py`),
 which simulates the drawn and extracted leaves through signoff's corner header:
@@ -165,6 +166,19 @@ fc + 0.62 GHz, fitted jointly, on the extracted core) gives a -3 dB band of
 the band. The band is under the 0.5 GHz that a UWB channel would want,
 because C2 was raised for the rejection at ss_hot (see the design failures
 notes).
+
+![Response from 1 to 10 GHz](doc/response.png)
+
+The response from 1 to 10 GHz at tt: the model fitted to the extracted leaves
+(line, the tt terms of `signoff run signoff/npath.toml`), the model's
+envelope over the five corners (grey), and the extracted core's transistor
+response (points, `make sweep CORNER=tt`). The model gives a centre gain of
+-1.14 dB at tt against -1.38 dB for the tone alone on the extracted core
+(agreement bench), a -3 dB band of 0.41 GHz and a group delay of 851 ps at
+the centre. With the output load cut from about 100 fF to 10 fF, the centre
+gain rises by 2.06 dB on the extracted core and by 2.17 dB in the model
+(`make output-node CORNER=tt`), so the model's output-node term is within
+0.11 dB of the transistors.
 
 Each leaf also has a configuration of kind analog (`signoff/npath_ring.toml`
 and so on), which checks its DRC, LVS and extraction and runs its own block
@@ -258,9 +272,15 @@ tune pin from a reference.
 
 On one ngspice thread at tt, the filter bench on the extracted core (a 5 ns
 run and two 14 ns runs) takes 128 s, so a 25 ns transient takes about 97 s.
+The model bench takes about a minute a corner (the bank's sweeps and ac
+runs, three 4 ns runs of the clock path and one `.noise` run), and the
+agreement bench about three minutes (the model bench's runs, then a 4.5 ns
+and three 8.5 ns runs of the whole core). These are wall times of the runs
+in the clean-clone CI below, eight at a time on eight cores.
+
 The whole CI (`bash .ci/run` on a clean clone with an empty HOME, with every
 configuration, the ten mismatch samples and the three planted faults) took
-591 s on eight cores and 52 CPU minutes in all, as `.ci/run` prints at its
+940 s on eight cores and 81 CPU minutes in all, as `.ci/run` prints at its
 end.
 
 ## Files
