@@ -8,9 +8,8 @@ import numpy as np
 
 from npath import model
 from npath.blocks import run_deck, signoff_environment, write_deck
-from npath.fit import fit_terms
 from npath.measure import MeasurementError, db, fit_tones, half_difference, read_wrdata
-from npath.model_bench import corner_value, model_figures, print_figures, simulate_blocks
+from npath.model_bench import corner_value, fitted_system, print_figures
 from npath.post_filter import STEP, fit_frequencies, read_tones
 
 TONE_V = 33.3e-3
@@ -76,17 +75,18 @@ def run_circuit(folder, header, netlist, name="agreement", load_side=None):
     return circuit_gain(run_folder)
 
 
-def agreement(folder, header, netlist, vdd, temp):
-    figures, _ = model_figures(folder, header, netlist, vdd, temp)
+def agreement(folder, header, netlist, vdd):
+    _, terms, system = fitted_system(folder, header, netlist, vdd)
+    gain_model = model.centre_figures(system)["gain_db"]
     fc, gain, gain_sine = run_circuit(folder, header, netlist)
     return {
-        "fc_model_ghz": figures["fc_ghz"],
+        "fc_model_ghz": terms.fc / 1e9,
         "fc_circuit_ghz": fc / 1e9,
-        "gain_model_db": figures["gain_db"],
+        "gain_model_db": gain_model,
         "gain_circuit_db": gain,
         "gain_circuit_sine_db": gain_sine,
-        "image_model_db": figures["image_db"],
-        "delta_db": abs(figures["gain_db"] - gain),
+        "image_model_db": model.image(system)["image_db"],
+        "delta_db": abs(gain_model - gain),
     }
 
 
@@ -96,9 +96,8 @@ def output_node(folder, header, netlist, vdd):
     for name, side in LOADS.items():
         block_folder = Path(folder) / f"blocks_{name}"
         block_folder.mkdir(exist_ok=True)
-        simulate_blocks(block_folder, header, netlist, load_side=side)
-        terms = fit_terms(block_folder, vdd)
-        centre = model.centre_figures(model.periodic_system(terms))
+        _, terms, system = fitted_system(block_folder, header, netlist, vdd, load_side=side)
+        centre = model.centre_figures(system)
         fc, gain, _ = run_circuit(folder, header, netlist, name=f"circuit_{name}", load_side=side)
         figures[f"cout_{name}_ff"] = terms.c_out * 1e15
         figures[f"gain_model_{name}_db"] = centre["gain_db"]
@@ -120,7 +119,7 @@ def main():
         if arguments.output_node:
             figures = output_node(folder, header, netlist, vdd)
         else:
-            figures = agreement(folder, header, netlist, vdd, corner_value("SIGNOFF_TEMP"))
+            figures = agreement(folder, header, netlist, vdd)
         print_figures(figures)
     except (MeasurementError, model.ModelError) as error:
         print(f"agreement: {error}", file=sys.stderr)

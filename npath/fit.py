@@ -206,13 +206,9 @@ def fit_noise(folder, temp_c):
 # All terms
 
 def fit_terms(folder, vdd):
-    paths, notes = [], {}
-    for k in range(1, PHASES + 1):
-        path, path_notes = fit_path(folder, k, vdd)
-        paths.append(path)
-        notes[k] = path_notes
+    paths = tuple(fit_path(folder, k, vdd)[0] for k in range(1, PHASES + 1))
     c_in, c_out = fit_nodes(folder)
     fc, tune_hz, pulses = fit_clock(folder, vdd)
-    terms = Terms(fc=fc, paths=tuple(paths), pulses=pulses, c_in=c_in, c_out=c_out,
-                  r_source=R_SOURCE, tune_v=TUNE_V, tune_hz=tune_hz, notes=notes)
+    terms = Terms(fc=fc, paths=paths, pulses=pulses, c_in=c_in, c_out=c_out,
+                  r_source=R_SOURCE, tune_v=TUNE_V, tune_hz=tune_hz)
     return terms.check()

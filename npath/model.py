@@ -23,7 +23,7 @@ harmonic responses. Within a step the solution is exact, so the only
 approximation is holding each conductance for one step.
 """
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -95,7 +95,6 @@ class Terms:
     r_source: float = 50.0
     tune_v: tuple = ()
     tune_hz: tuple = ()
-    notes: dict = field(default_factory=dict, compare=False)
 
     def check(self):
         if len(self.paths) != PHASES or len(self.pulses) != PHASES:
@@ -461,12 +460,6 @@ def fifth_pulses(terms):
 def light_output(terms, c_out=1e-15):
     """The output node's charge sharing removed."""
     return replace(terms, c_out=c_out)
-
-
-def ideal_pulses(terms, duty=0.2):
-    """Rectangular pulses of exactly a fifth of the period, a fifth apart."""
-    return no_skew(replace(no_edges(terms), pulses=tuple(
-        replace(p, width=duty * terms.period, rise=0.0, fall=0.0) for p in terms.pulses)))
 
 
 IDEALISED = {

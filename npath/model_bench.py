@@ -26,13 +26,16 @@ def corner_value(name):
         raise MeasurementError(f"{name} is not set to a number") from None
 
 
-def simulate_blocks(folder, header, netlist, load_side=None):
-    """The bank's and the clock path's block runs; returns nothing, leaves the records."""
+def fitted_system(folder, header, netlist, vdd, load_side=None):
+    """The bank's and the clock path's block runs, the fit, and the periodic system.
+
+    Returns the wire loads between the leaves, the terms and the system."""
     params = {"load_side": load_side} if load_side else None
     loads = wire_loads(netlist)
     run_deck(write_deck("model_bank", folder, header, netlist, params, loads=loads), BANK_RECORDS)
     run_deck(write_deck("model_clock", folder, header, netlist, loads=loads), CLOCK_RECORDS)
-    return loads
+    terms = fit_terms(folder, vdd)
+    return loads, terms, model.periodic_system(terms)
 
 
 def summary(terms):
@@ -90,9 +93,7 @@ def terms_from_record(record):
 
 def model_figures(folder, header, netlist, vdd, temp):
     """Every figure of the model bench at one corner, and the terms behind them."""
-    loads = simulate_blocks(folder, header, netlist)
-    terms = fit_terms(folder, vdd)
-    system = model.periodic_system(terms)
+    loads, terms, system = fitted_system(folder, header, netlist, vdd)
 
     figures = summary(terms)
     figures["wire_ff"] = sum(loads.values()) * 1e15

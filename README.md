@@ -274,7 +274,7 @@ On one ngspice thread at tt, the filter bench on the extracted core (a 5 ns
 run and two 14 ns runs) takes 128 s, so a 25 ns transient takes about 97 s.
 The model bench takes about a minute a corner (the bank's sweeps and ac
 runs, three 4 ns runs of the clock path and one `.noise` run), and the
-agreement bench about three minutes (the model bench's runs, then a 4.5 ns
+agreement bench about three minutes (the model bench's bank and clock runs, then a 4.5 ns
 and three 8.5 ns runs of the whole core). These are wall times of the runs
 in the clean-clone CI below, eight at a time on eight cores.
 
