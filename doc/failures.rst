@@ -261,27 +261,30 @@ core extracted. The buffer is now listed with the kit's own layout, so every
 cell in the benches is extracted and the rows are reported plainly.
 
 Model clock from the leaves alone ran fast
------------------------------------------
+------------------------------------------
 
 The model's clock run first simulated the extracted ring, pulse generator,
-drivers and bank wired directly together. It ran at 3.73 GHz at tt, 6% above
-the extracted core's 3.51 GHz, because the tap channel between the ring and
+drivers and bank wired directly together. It ran at 3.73 GHz at tt
+(``signoff sim signoff/npath.toml model --corner tt``, extracted leaves), 6%
+above the extracted core's 3.51 GHz (tuning bench of ``signoff run
+signoff/npath.toml``), because the tap channel between the ring and
 the pulse generator carries about 3 fF on each tap that no leaf holds. The
 model now reads each joining net's capacitance from the core's extraction,
 less what the leaves already carry, and hangs it on that net in its block
-runs (15 fF in all at tt). The clock run then gives 3.56 GHz, 1.3% above the
-core, and the centre gain moved from -1.34 to -1.14 dB.
+runs (15 fF in all at tt). The same run then gives 3.56 GHz, 1.3% above the
+core, and the model's centre gain moved from -1.34 to -1.14 dB.
 
 A single tone at fc measured the wrong gain
 -------------------------------------------
 
-The first agreement run used one 100 mV sine at the ring's frequency and a
-sign pair, and gave -1.68 dB on the extracted core at tt (33 mV gave
--1.67 dB), where the filter bench gives -1.30 dB at the same frequency.
+The first agreement run (``signoff sim signoff/npath.toml agreement --corner
+tt``) used one 100 mV sine at the ring's frequency and a sign pair, and gave
+-1.68 dB on the extracted core at tt (33 mV gave -1.67 dB), where the filter
+bench gives -1.30 dB at the same frequency on the same extracted core.
 The two benches differ only in when the ring starts against the tone. A real
 tone exactly at fc also reaches the output through its image at -fc and the
 second clock harmonic, and that share depends on the tone's phase against the
-clock. The model puts the image 27 dB under the tone at tt, from the spread
+clock. The model (same run) puts the image 27 dB under the tone at tt, from the spread
 of the pulses and the spacing error, which moves the gain by up to 0.4 dB
 either way. The agreement bench now adds a cosine run to the sine pair and
 separates the tone's own gain (-1.38 dB) from the image, which is what the
@@ -291,7 +294,7 @@ Group-delay variation out of reach beside the rejection
 -------------------------------------------------------
 
 The specification's stretch row asks for at most 80 ps of group-delay
-variation across the -3 dB band (model, tt), and the filter gives 407 ps.
+variation across the -3 dB band (model, tt), and the filter gives 406 ps.
 A band-pass made from low-pass paths behaves near fc like its baseband
 ladder, whose delay at the band edge is about half its delay at the centre,
 so the variation is about a quarter of the inverse of the band. Three sizings
@@ -301,7 +304,7 @@ of ``signoff run signoff/npath.toml``), against the rejection they leave:
 ================================== ========= ========= =========== ==========
 Bank                               Band      Rejection Delay at fc Variation
 ================================== ========= ========= =========== ==========
-as built (C1 0.40 pF, C2 1.03 pF)  0.41 GHz  16.3 dB   851 ps      407 ps
+as built (C1 0.40 pF, C2 1.03 pF)  0.41 GHz  16.3 dB   851 ps      406 ps
 C2 0.8 pF, R2 300 ohm              0.50 GHz  14.4 dB   736 ps      340 ps
 C2 halved                          0.70 GHz  12.6 dB   547 ps      261 ps
 C1 and C2 at 0.15 times            1.72 GHz  4.5 dB    161 ps      81 ps
@@ -309,4 +312,27 @@ C1 and C2 at 0.15 times            1.72 GHz  4.5 dB    161 ps      81 ps
 
 Only a band near 1.7 GHz brings the variation to 80 ps, and that band leaves
 4.5 dB of rejection at fc +- 1.5 GHz against the binding 10 dB. The row stays
-unmet, with 407 ps as its figure.
+unmet, with 406 ps as its figure.
+
+Operating point lost at ss_cold
+-------------------------------
+
+The agreement bench first ran its ring run and its three tone runs in one
+ngspice session, with a reset between them. At ss_cold the operating point of
+the extracted core failed in the third run ("timestep too small", trouble at
+``tune``), after gmin and source stepping, so the row had no value there
+(``signoff run signoff/npath.toml``). Each run is now an ngspice run of its
+own. The cosine run still failed on its own, because its tone was already at
+full level at t = 0, so the cosine is now a sine delayed by three quarters of
+a period, which starts from zero like the others.
+
+Band search stopped short under the C2 fault
+--------------------------------------------
+
+With C2 at a tenth of its area, the model's -3 dB band at ff_cold grew past
+the 1 GHz either side of fc that the search covered, and the model bench
+exited without printing the rejection, so the planted fault was not counted
+as caught (``signoff run signoff/npath.toml``, faults). The search now runs
+to half of fc on each side, and a band that still cannot be found leaves the
+other figures printed, with the reason on stderr. The fault now turns the
+rejection from met to missed at every corner (3.0 to 7.1 dB).
