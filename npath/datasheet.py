@@ -246,7 +246,7 @@ def table(header, rows):
 def number(value, digits=3):
     if value is None or not np.isfinite(value):
         return "-"
-    return f"{value:.{digits}g}" if abs(value) >= 1 else f"{value:.{digits}g}"
+    return f"{value:.{digits}g}"
 
 
 def small(value):
