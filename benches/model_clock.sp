@@ -12,7 +12,7 @@ vsleep sleep 0 0
 * ring, pulse generator and drivers, with the bank's gates and input at rest
 * as the drivers' load
 xring en_ring tune t1 t2 t3 t4 t5 vdd 0 npath_ring
-xpulses t1 t2 t3 t4 t5 sleep q1 q2 q3 q4 q5 vdd 0 npath_pulses
+xpulses t1 t2 t3 t4 t5 sleep 0 q1 q2 q3 q4 q5 ck vdd 0 npath_pulses
 xdrv q1 q2 q3 q4 q5 p1 p2 p3 p4 p5 vdd 0 npath_drivers
 rsrc in 0 50
 xbank in out p1 p2 p3 p4 p5 0 npath_bank

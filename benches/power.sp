@@ -17,7 +17,7 @@ xbuf en enin vdd_buf 0 sg13g2_buf_2
 vsrc s1 0 sin(0 0.1 3.5e9)
 rsrc s1 in 50
 xload out 0 cap_cmim w=8.1u l=8.1u
-xdut in out en tune vdd_pd vdd_ring vdd_pulses vdd_drv 0 npath_core
+xdut in out en tune 0 ck vdd_pd vdd_ring vdd_pulses vdd_drv 0 npath_core
 
 .control
 save i(vpd) i(vring) i(vpulses) i(vdrv) i(vtune)

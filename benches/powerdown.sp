@@ -23,7 +23,7 @@ xdut en en_ring sleep vdd 0 npath_powerdown
 
 * loads: the ring's NAND and the pulse generator's sleep gates
 xring en_ring tune t1 t2 t3 t4 t5 vcore 0 npath_ring
-xpulses t1 t2 t3 t4 t5 sleep q1 q2 q3 q4 q5 vcore 0 npath_pulses
+xpulses t1 t2 t3 t4 t5 sleep 0 q1 q2 q3 q4 q5 ck vcore 0 npath_pulses
 
 .control
 save v(en) v(sleep) v(en_ring) i(vdd)

@@ -24,7 +24,7 @@ xbuf en_ring enin vkit 0 sg13g2_buf_2
 xsleep sleep vkit vkit 0 sg13g2_inv_4
 
 xring en_ring tune t1 t2 t3 t4 t5 vring 0 npath_ring
-xdut t1 t2 t3 t4 t5 sleep q1 q2 q3 q4 q5 vdd 0 npath_pulses
+xdut t1 t2 t3 t4 t5 sleep 0 q1 q2 q3 q4 q5 ck vdd 0 npath_pulses
 xdrv q1 q2 q3 q4 q5 p1 p2 p3 p4 p5 vdrv 0 npath_drivers
 
 * load: the bank's switch gates, input and output at rest through 50 ohm

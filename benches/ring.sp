@@ -15,7 +15,7 @@ xbuf en_ring enin vdrv 0 sg13g2_buf_2
 xdut en_ring tune t1 t2 t3 t4 t5 vdd 0 npath_ring
 
 * The pulse generator is the real load, awake (sleep low) on its own supply
-xload t1 t2 t3 t4 t5 0 q1 q2 q3 q4 q5 vpulses 0 npath_pulses
+xload t1 t2 t3 t4 t5 0 0 q1 q2 q3 q4 q5 ck vpulses 0 npath_pulses
 
 .control
 save v(t1) v(t2) v(t3) v(t4) v(t5) i(vtune)

@@ -15,12 +15,18 @@ C {opin.sym} 700 -270 0 0 {name=p8 lab=q2}
 C {opin.sym} 700 -240 0 0 {name=p9 lab=q3}
 C {opin.sym} 700 -210 0 0 {name=p10 lab=q4}
 C {opin.sym} 700 -180 0 0 {name=p11 lab=q5}
+C {ipin.sym} -400 -60 0 0 {name=p14 lab=ck_en}
+C {opin.sym} 700 -150 0 0 {name=p15 lab=ck}
 C {iopin.sym} -400 -120 0 1 {name=p12 lab=vdd}
 C {iopin.sym} -400 -90 0 1 {name=p13 lab=vss}
 T {one tap per ring node} -80 -160 0 0 0.3 0.3 {}
+T {tap 1 gives ck; the other four clock NANDs
+are dummies, so every tap carries the same load} -80 -240 0 0 0.3 0.3 {}
 T {each gate takes one tap's start
 and the next tap's stop} 320 -160 0 0 0.3 0.3 {}
 C {npath_tap.sym} 0 0 0 0 {name=xb1}
+C {lab_pin.sym} -80 0 0 0 {name=lc1 lab=ck_en}
+C {lab_pin.sym} 80 0 0 1 {name=lk1 lab=ck}
 C {lab_pin.sym} -80 -20 0 0 {name=l1 lab=t1}
 C {lab_pin.sym} -80 20 0 0 {name=l2 lab=sleep}
 C {lab_pin.sym} 80 -20 0 1 {name=l3 lab=x1}
@@ -28,6 +34,8 @@ C {lab_pin.sym} 80 20 0 1 {name=l4 lab=y1}
 C {lab_pin.sym} 0 -60 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 0 60 0 1 {name=l6 lab=vss}
 C {npath_tap.sym} 0 200 0 0 {name=xb2}
+C {lab_pin.sym} -80 200 0 0 {name=lc2 lab=ck_en}
+C {lab_pin.sym} 80 200 0 1 {name=lk2 lab=ckd2}
 C {lab_pin.sym} -80 180 0 0 {name=l7 lab=t2}
 C {lab_pin.sym} -80 220 0 0 {name=l8 lab=sleep}
 C {lab_pin.sym} 80 180 0 1 {name=l9 lab=x2}
@@ -35,6 +43,8 @@ C {lab_pin.sym} 80 220 0 1 {name=l10 lab=y2}
 C {lab_pin.sym} 0 140 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 0 260 0 1 {name=l12 lab=vss}
 C {npath_tap.sym} 0 400 0 0 {name=xb3}
+C {lab_pin.sym} -80 400 0 0 {name=lc3 lab=ck_en}
+C {lab_pin.sym} 80 400 0 1 {name=lk3 lab=ckd3}
 C {lab_pin.sym} -80 380 0 0 {name=l13 lab=t3}
 C {lab_pin.sym} -80 420 0 0 {name=l14 lab=sleep}
 C {lab_pin.sym} 80 380 0 1 {name=l15 lab=x3}
@@ -42,6 +52,8 @@ C {lab_pin.sym} 80 420 0 1 {name=l16 lab=y3}
 C {lab_pin.sym} 0 340 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 0 460 0 1 {name=l18 lab=vss}
 C {npath_tap.sym} 0 600 0 0 {name=xb4}
+C {lab_pin.sym} -80 600 0 0 {name=lc4 lab=ck_en}
+C {lab_pin.sym} 80 600 0 1 {name=lk4 lab=ckd4}
 C {lab_pin.sym} -80 580 0 0 {name=l19 lab=t4}
 C {lab_pin.sym} -80 620 0 0 {name=l20 lab=sleep}
 C {lab_pin.sym} 80 580 0 1 {name=l21 lab=x4}
@@ -49,6 +61,8 @@ C {lab_pin.sym} 80 620 0 1 {name=l22 lab=y4}
 C {lab_pin.sym} 0 540 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 0 660 0 1 {name=l24 lab=vss}
 C {npath_tap.sym} 0 800 0 0 {name=xb5}
+C {lab_pin.sym} -80 800 0 0 {name=lc5 lab=ck_en}
+C {lab_pin.sym} 80 800 0 1 {name=lk5 lab=ckd5}
 C {lab_pin.sym} -80 780 0 0 {name=l25 lab=t5}
 C {lab_pin.sym} -80 820 0 0 {name=l26 lab=sleep}
 C {lab_pin.sym} 80 780 0 1 {name=l27 lab=x5}

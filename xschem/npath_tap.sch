@@ -20,12 +20,22 @@ N 580 -30 580 -50 {lab=y}
 N 580 30 580 50 {lab=vss}
 N 860 -30 860 -50 {lab=y}
 N 860 30 860 50 {lab=vss}
+N 1140 -230 1140 -250 {lab=vdd}
+N 1140 -170 1140 -150 {lab=ck}
+N 1420 -230 1420 -250 {lab=vdd}
+N 1420 -170 1420 -150 {lab=ck}
+N 1280 -30 1280 -50 {lab=ck}
+N 1280 30 1280 50 {lab=n}
+N 1280 170 1280 150 {lab=n}
+N 1280 230 1280 250 {lab=vss}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=t}
 C {ipin.sym} -300 -370 0 0 {name=p2 lab=sleep}
 C {opin.sym} -200 -340 0 0 {name=p3 lab=x}
 C {opin.sym} -200 -310 0 0 {name=p4 lab=y}
 C {iopin.sym} -200 -280 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -250 0 0 {name=p6 lab=vss}
+C {ipin.sym} -300 -220 0 0 {name=p7 lab=ck_en}
+C {opin.sym} -200 -190 0 0 {name=p8 lab=ck}
 T {stop output NOR} 680 -500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mpu
 l=0.13u
@@ -133,3 +143,57 @@ C {lab_pin.sym} 820 0 0 0 {name=l31 lab=sleep}
 C {lab_pin.sym} 860 0 0 1 {name=l32 lab=vss}
 T {holds stop low
 in power-down} 800 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -200 0 0 {name=Mpc
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1140 -250 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 1140 -150 0 1 {name=l34 lab=ck}
+C {lab_pin.sym} 1100 -200 0 0 {name=l35 lab=u}
+C {lab_pin.sym} 1140 -200 0 1 {name=l36 lab=vdd}
+T {clock tap NAND, small so the
+tap's own load grows little} 1080 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=Mpe
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -250 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1420 -150 0 1 {name=l38 lab=ck}
+C {lab_pin.sym} 1380 -200 0 0 {name=l39 lab=ck_en}
+C {lab_pin.sym} 1420 -200 0 1 {name=l40 lab=vdd}
+T {holds ck high while
+no window runs} 1460 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=Mnc
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 -50 0 1 {name=l41 lab=ck}
+C {lab_pin.sym} 1280 50 0 1 {name=l42 lab=n}
+C {lab_pin.sym} 1240 0 0 0 {name=l43 lab=u}
+C {lab_pin.sym} 1280 0 0 1 {name=l44 lab=vss}
+T {stacked pull-down, 1.5x
+for the stack} 1320 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 0 {name=Mne
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 150 0 1 {name=l45 lab=n}
+C {lab_pin.sym} 1280 250 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 1240 200 0 0 {name=l47 lab=ck_en}
+C {lab_pin.sym} 1280 200 0 1 {name=l48 lab=vss}
