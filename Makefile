@@ -10,8 +10,12 @@ LAYOUTS := $(CELLS:%=build/layout/%.gds)
 BENCH ?= filter
 CORNER ?= tt
 PYTHON ?= python3
+FLOW_HOME ?= /opt/orfs/flow
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LOGIC_WORK := $(abspath build/logic/orfs)
+LOGIC_RESULTS := $(LOGIC_WORK)/results/ihp-sg13g2/npath_fll/base
 
-.PHONY: all netlist layout sim test power plots bandwidth sweep output-node datasheet crossings clean
+.PHONY: all netlist layout logic sim test power plots bandwidth sweep output-node datasheet crossings clean
 
 all: netlist
 
@@ -46,6 +50,24 @@ $(LAYOUTS) &: $(CELLS:%=layout/%.tcl) layout/extblock.py
 	  test -s $$gds || { echo "no $$gds, see build/layout/layout.log"; exit 1; }; \
 	done
 	for gds in $(LAYOUTS); do python3 layout/extblock.py $$gds; done
+
+# Loop logic: the stock flow's synthesis to the kit's cells, then a SPICE
+# netlist of those cells with the kit's pin order for the locked benches
+logic: build/logic/npath_fll.spice
+
+build/logic/npath_fll.v: rtl/npath_fll.sv flow/config.mk flow/constraint.sdc
+	@mkdir -p build/logic
+	rm -rf $(LOGIC_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
+	  WORK_HOME=$(LOGIC_WORK) NPATH_ROOT=$(CURDIR) synth > build/logic/synth.log 2>&1 || \
+	  { tail -20 build/logic/synth.log; exit 1; }
+	cp $(LOGIC_RESULTS)/1_2_yosys.v $@
+
+build/logic/npath_fll.spice: build/logic/npath_fll.v npath/logic_netlist.py
+	yosys -q -p "read_liberty -lib $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	  read_verilog $<; hierarchy -top npath_fll; write_json build/logic/npath_fll.json"
+	$(PYTHON) -m npath.logic_netlist build/logic/npath_fll.json \
+	  $(STDCELLS)/spice/sg13g2_stdcell.spice --out $@
 
 sim: netlist layout
 	signoff sim signoff/npath.toml $(BENCH) --corner $(CORNER)

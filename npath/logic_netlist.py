@@ -1,0 +1,118 @@
+"""SPICE netlist of the synthesised loop logic, from Yosys's JSON of the flow's netlist.
+
+Each kit cell gets its pins in the order of the kit's own SPICE subcircuit,
+supplies last, because a netlist in another order simulates another circuit
+with no error."""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
+
+
+class NetlistError(ValueError):
+    """A netlist that cannot be written faithfully."""
+
+
+def cell_pins(spice_text):
+    """Pin order of every subcircuit in the kit's SPICE library."""
+    pins = {}
+    lines = spice_text.splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            names = fields[2:]
+            following = index + 1
+            while following < len(lines) and lines[following].startswith("+"):
+                names += lines[following][1:].split()
+                following += 1
+            pins[fields[1]] = names
+    if not pins:
+        raise NetlistError("the cell library has no subcircuit")
+    return pins
+
+
+def port_nets(module):
+    """SPICE names of the module's port bits, buses as name0, name1 ...,
+    and the subcircuit's port list in declaration order."""
+    names, order = {}, []
+    for port, data in module["ports"].items():
+        bits = data["bits"]
+        for position, bit in enumerate(bits):
+            name = port if len(bits) == 1 else f"{port}{position}"
+            if not isinstance(bit, int):
+                raise NetlistError(f"port {name} is tied to a constant")
+            if bit in names:
+                raise NetlistError(f"ports {names[bit]} and {name} are one net")
+            names[bit] = name
+            order.append(name)
+    return names, order
+
+
+def spice_netlist(design, pins, top):
+    """The top module as a SPICE subcircuit of kit cells, supplies vdd and vss last."""
+    modules = design.get("modules", {})
+    if top not in modules:
+        raise NetlistError(f"no module {top} in the netlist")
+    module = modules[top]
+    names, order = port_nets(module)
+
+    def net(bit):
+        if bit == "0":
+            return "vss"
+        if bit == "1":
+            return "vdd"
+        if not isinstance(bit, int):
+            raise NetlistError(f"a connection to {bit!r} cannot be simulated")
+        return names.get(bit, f"n{bit}")
+
+    lines = [f"* {top}: synthesised by the stock flow, written by npath.logic_netlist",
+             f".subckt {top} {' '.join(order)} vdd vss"]
+    for index, (name, cell) in enumerate(sorted(module["cells"].items())):
+        kind = cell["type"]
+        if kind not in pins:
+            raise NetlistError(f"cell {name} is a {kind}, which the kit's library lacks")
+        connections = cell["connections"]
+        nets = []
+        for pin in pins[kind]:
+            if pin in SUPPLIES:
+                nets.append(SUPPLIES[pin])
+                continue
+            bits = connections.get(pin)
+            if bits is None:
+                raise NetlistError(f"cell {name} ({kind}) leaves pin {pin} unconnected")
+            if len(bits) != 1:
+                raise NetlistError(f"cell {name} pin {pin} has {len(bits)} bits")
+            nets.append(net(bits[0]))
+        unknown = set(connections) - set(pins[kind])
+        if unknown:
+            raise NetlistError(f"cell {name} ({kind}) has pins {sorted(unknown)} that the kit's cell lacks")
+        lines.append(f"x{index} {' '.join(nets)} {kind}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("json", type=Path)
+    parser.add_argument("cells", type=Path, help="the kit's standard-cell SPICE library")
+    parser.add_argument("--top", default="npath_fll")
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args()
+    try:
+        design = json.loads(args.json.read_text())
+        text = spice_netlist(design, cell_pins(args.cells.read_text()), args.top)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"logic_netlist: {error}", file=sys.stderr)
+        return 1
+    args.out.write_text(text)
+    count = len(re.findall(r"^x", text, re.M))
+    print(f"logic_netlist: {count} cells in {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

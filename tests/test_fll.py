@@ -1,0 +1,310 @@
+import math
+
+import numpy as np
+import pytest
+
+from npath import fll, fll_rtl, logic_netlist
+
+REF = fll.REF_HZ
+
+
+def straight_law(code0_mhz=3740.0, code63_mhz=3320.0):
+    return np.array(fll_rtl.linear_law(code0_mhz, code63_mhz)) * 1e6
+
+
+# counts and targets
+
+def test_count_of_a_ring_exactly_on_target():
+    # 91 x 38.4 MHz over 256 reference cycles, divided by 16
+    assert fll.window_count(91 * REF, 256) == 1456
+    assert fll.window_count(91 * REF, 512) == 2912
+    assert fll.target_count(91, 256) == 1456
+    assert fll.target_count(91, 512) == 2912
+
+
+def test_count_phase_adds_at_most_one():
+    ring = (1456.4 / 256) * fll.PRESCALE * REF
+    assert fll.window_count(ring, 256, 0.0) == 1456
+    assert fll.window_count(ring, 256, 0.5) == 1456
+    assert fll.window_count(ring, 256, 0.7) == 1457
+    with pytest.raises(fll.LoopError):
+        fll.window_count(ring, 256, 1.0)
+
+
+def test_dead_band_grows_with_n():
+    assert fll.dead_band(57) == 4
+    assert fll.dead_band(91) == 6
+    assert fll.dead_band(141) == 9
+
+
+# one window at a time
+
+def test_search_keeps_a_bit_only_while_the_ring_is_fast():
+    start = fll.State()
+    kept = fll.step(start, 1457, 91)
+    cleared = fll.step(start, 1456, 91)
+    assert (kept.code, kept.search_bit) == (48, 4)
+    assert (cleared.code, cleared.search_bit) == (16, 4)
+
+
+def test_search_ends_after_six_windows_and_then_tracks():
+    state = fll.State()
+    for _ in range(6):
+        assert state.searching and state.window == 256
+        state = fll.step(state, 0, 91)
+    assert state.code == 0
+    assert not state.searching and state.window == 512
+
+
+def test_tracking_steps_towards_the_target():
+    state = fll.State(code=20, search_bit=-1)
+    assert fll.step(state, 2912 + 7, 91).code == 21
+    assert fll.step(state, 2912 - 7, 91).code == 19
+    assert fll.step(state, 2912 + 6, 91).code == 20
+    assert fll.step(state, 2912 - 6, 91).code == 20
+
+
+def test_flags_only_at_the_ends_of_the_code():
+    low = fll.State(code=0, search_bit=-1)
+    high = fll.State(code=63, search_bit=-1)
+    assert fll.step(low, 0, 91).slow and not fll.step(low, 0, 91).fast
+    assert fll.step(high, 9999, 91).fast and not fll.step(high, 9999, 91).slow
+    assert fll.step(low, 0, 91).flag == -1 and fll.step(high, 9999, 91).flag == 1
+    assert not fll.step(low, 9999, 91).fast and fll.step(low, 9999, 91).code == 1
+    assert not fll.step(low, 2912, 91).slow
+
+
+def test_locked_after_four_windows_inside_the_band():
+    state = fll.State(code=30, search_bit=-1)
+    for window in range(4):
+        assert not state.locked
+        state = fll.step(state, 2912, 91)
+    assert state.locked
+    assert not fll.step(state, 3000, 91).locked
+
+
+# a whole lock
+
+def test_lock_on_a_straight_law():
+    result = fll.lock(straight_law(), 91, 0.5)
+    assert result.state.locked
+    assert result.state.code in (36, 37)
+    assert abs(result.error_pct) < 0.3
+    # six search windows, then four inside the band, from lock_en
+    expected = (fll.START_CYCLES + 6 * (256 + fll.WINDOW_OVERHEAD) + 4 * (512 + fll.WINDOW_OVERHEAD)) / REF
+    assert result.settle_s == pytest.approx(expected)
+
+
+def test_targets_outside_the_range_raise_the_flags():
+    slow = fll.lock(straight_law(), 99)
+    fast = fll.lock(straight_law(), 85)
+    assert slow.state.slow and slow.state.code == 0 and not slow.state.locked
+    assert fast.state.fast and fast.state.code == 63 and not fast.state.locked
+    assert slow.error_pct < -1 and fast.error_pct > 1
+
+
+def test_a_lock_that_never_settles_has_no_settling_time():
+    result = fll.lock(straight_law(), 91, max_windows=3)
+    assert math.isinf(result.settle_s)
+
+
+def test_worst_lock_picks_the_largest_error_in_either_order(monkeypatch):
+    small = fll.Lock(n=91, windows=(), ring_hz=91 * REF * 1.001, settle_s=1e-4)
+    large = fll.Lock(n=91, windows=(), ring_hz=91 * REF * 0.997, settle_s=1e-4)
+    for order in ((small, large), (large, small)):
+        results = iter(order * 2)
+        monkeypatch.setattr(fll, "lock", lambda law, n, phase: next(results))
+        assert fll.worst_lock(straight_law(), 91) is large
+
+
+def test_laws_are_checked():
+    with pytest.raises(fll.LoopError):
+        fll.lock(np.ones(63), 91)
+    with pytest.raises(fll.LoopError):
+        fll.lock(np.full(64, np.nan), 91)
+    with pytest.raises(fll.LoopError):
+        fll.lock(straight_law(), 0)
+
+
+def test_ring_law_passes_through_the_tune_points():
+    tune_v = (0.7, 0.95, 1.2)
+    tune_hz = (3.74e9, 3.51e9, 3.32e9)
+    dac = np.linspace(0.66, 1.2, 64)
+    dac[0], dac[31], dac[63] = 0.7, 0.95, 1.2
+    law = fll.ring_law(tune_v, tune_hz, dac)
+    assert law[0] == pytest.approx(3.74e9)
+    assert law[31] == pytest.approx(3.51e9)
+    assert law[63] == pytest.approx(3.32e9)
+    with pytest.raises(fll.LoopError):
+        fll.ring_law(tune_v[:2], tune_hz[:2], dac)
+    with pytest.raises(fll.LoopError):
+        fll.ring_law(tune_v, tune_hz, dac[:10])
+
+
+def test_in_range_target_is_the_middle():
+    assert fll.in_range_target(straight_law()) == round(3530e6 / REF)
+
+
+def test_figures_name_the_lock():
+    figures = fll.figures(straight_law(), 91, "fll91")
+    assert figures["fll91_n"] == 91 and figures["fll91_flag"] == 0
+    assert abs(figures["fll91_error_pct"]) < 0.3
+    assert 50 < figures["fll91_settle_us"] < 150
+
+
+# the RTL bench's reading and judging
+
+CASE = fll_rtl.Case(name="synthetic", n=91, law_mhz=fll_rtl.linear_law(3740, 3320), drift_ppm_per_us=0.0,
+                    events=(), stop_us=100.0, expect={"code": [36, 37], "locked": False, "reads": 2})
+GATE_S = 256 * fll_rtl.REF_NS
+GATE_T = 512 * fll_rtl.REF_NS
+
+
+def read_line(time, gate_ns, count, before, after, valid=1, flags="0 0 0"):
+    return f"read {time:.3f} 100.000 {100 + gate_ns:.3f} {valid} {count} {before} {after} {flags}"
+
+
+def log_text(lines):
+    return "\n".join(["reset 0.500"] + lines + ["unknown 0", "end 1000.000"]) + "\n"
+
+
+def synthetic_log(counts):
+    state, lines = fll.State(), []
+    for index, count in enumerate(counts):
+        after = fll.step(state, count, 91)
+        gate = GATE_S if state.searching else GATE_T
+        lines.append(read_line(1000.0 * (index + 1), gate, count, state.code, after.code))
+        state = after
+    return lines
+
+
+def test_read_log_parses_reads_and_the_end():
+    log = fll_rtl.read_log(log_text(synthetic_log([1470, 1425])))
+    assert len(log.reads) == 2 and log.unknown == 0
+    assert log.reads[0].count == 1470 and log.reads[0].code_after == 48
+    assert log.reads[1].code_before == 48 and log.reads[1].code_after == 40
+
+
+def test_read_log_fails_on_garbled_or_cut_logs():
+    with pytest.raises(fll_rtl.BenchError, match="garbled"):
+        fll_rtl.read_log("reset 0.5\nread 1 2 3\nunknown 0\nend 9\n")
+    with pytest.raises(fll_rtl.BenchError, match="garbled"):
+        fll_rtl.read_log("reset x\nunknown 0\nend 9\n")
+    with pytest.raises(fll_rtl.BenchError, match="no end"):
+        fll_rtl.read_log("reset 0.5\n" + synthetic_log([1470])[0] + "\n")
+
+
+def test_judge_passes_a_log_that_follows_the_model():
+    # counts of the straight law at codes 32 and 48
+    counts = [math.floor(256 * CASE.law_mhz[32] * 1e6 / (16 * REF)), math.floor(256 * CASE.law_mhz[48] * 1e6 / (16 * REF))]
+    case = fll_rtl.Case(**{**vars(CASE), "expect": {"code": [40, 40], "reads": 2}})
+    assert fll_rtl.judge(case, fll_rtl.read_log(log_text(synthetic_log(counts)))) == []
+
+
+def test_judge_catches_a_wrong_step_a_wrong_count_and_a_wrong_gate():
+    count = math.floor(256 * CASE.law_mhz[32] * 1e6 / (16 * REF))
+    wrong_step = log_text([read_line(1000.0, GATE_S, count, 32, 16)])
+    assert any("model" in miss for miss in fll_rtl.judge(CASE, fll_rtl.read_log(wrong_step)))
+    double = log_text([read_line(1000.0, GATE_S, 2 * count, 32, 48)])
+    assert any("outside" in miss for miss in fll_rtl.judge(CASE, fll_rtl.read_log(double)))
+    long_gate = log_text([read_line(1000.0, GATE_T, 2 * count, 32, 48)])
+    assert any("gate of 512" in miss for miss in fll_rtl.judge(CASE, fll_rtl.read_log(long_gate)))
+
+
+def test_judge_holds_the_code_over_a_thrown_away_window():
+    held = log_text([read_line(1000.0, GATE_S, 10, 32, 32, valid=0)])
+    misses = fll_rtl.judge(CASE, fll_rtl.read_log(held))
+    assert not any("model" in miss for miss in misses)
+    assert any("thrown away, none expected" in miss for miss in misses)
+    moved = log_text([read_line(1000.0, GATE_S, 10, 32, 16, valid=0)])
+    assert any("model" in miss for miss in fll_rtl.judge(CASE, fll_rtl.read_log(moved)))
+
+
+def test_judge_checks_the_known_answer():
+    counts = [1470, 1425]
+    case = fll_rtl.Case(**{**vars(CASE), "expect": {"code": [36, 37], "reads": 3}})
+    misses = fll_rtl.judge(case, fll_rtl.read_log(log_text(synthetic_log(counts))))
+    assert any("final code 40" in miss for miss in misses)
+    assert any("2 windows read" in miss for miss in misses)
+
+
+def test_read_case_checks_its_input(tmp_path):
+    good = tmp_path / "good.toml"
+    good.write_text('n = 91\nlaw = { code0_mhz = 3740, code63_mhz = 3320 }\nevents = [[0.1, "rst_n", 1]]\n'
+                    'stop_us = 10\nexpect = { code = [0, 63] }\n')
+    case = fll_rtl.read_case(good)
+    assert case.n == 91 and case.law_mhz[0] == 3740 and case.law_mhz[63] == pytest.approx(3320)
+    missing = tmp_path / "missing.toml"
+    missing.write_text('n = 91\nevents = []\nstop_us = 10\nexpect = {}\n')
+    with pytest.raises(fll_rtl.BenchError):
+        fll_rtl.read_case(missing)
+    bad_signal = tmp_path / "bad.toml"
+    bad_signal.write_text(good.read_text().replace('"rst_n"', '"ckdiv"'))
+    with pytest.raises(fll_rtl.BenchError, match="bad event"):
+        fll_rtl.read_case(bad_signal)
+    unordered = tmp_path / "unordered.toml"
+    unordered.write_text(good.read_text().replace('[[0.1, "rst_n", 1]]', '[[2.0, "en", 1], [1.0, "en", 0]]'))
+    with pytest.raises(fll_rtl.BenchError, match="time order"):
+        fll_rtl.read_case(unordered)
+
+
+def test_schedule_gives_ckdiv_periods():
+    text = fll_rtl.schedule_text(CASE)
+    assert "target 91" in text
+    # 3740 MHz divided by 16 is 233.75 MHz, a period of 4.278 ns
+    assert "period 0 4.278074866" in text
+    assert "period 63 4.819277108" in text
+
+
+# the logic's SPICE netlist
+
+CELLS = """* kit cells
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D
++ RESET_B VDD VSS
+.ends
+"""
+
+
+def design(cells):
+    return {"modules": {"npath_fll": {
+        "ports": {"clk": {"direction": "input", "bits": [2]}, "rst_n": {"direction": "input", "bits": [3]},
+                  "code": {"direction": "output", "bits": [4, 5]}},
+        "cells": cells}}}
+
+
+def test_cell_pins_read_continuation_lines():
+    pins = logic_netlist.cell_pins(CELLS)
+    assert pins["sg13g2_dfrbpq_1"] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
+    with pytest.raises(logic_netlist.NetlistError):
+        logic_netlist.cell_pins("* nothing\n")
+
+
+def test_netlist_puts_pins_in_the_kits_order():
+    cells = {"flop": {"type": "sg13g2_dfrbpq_1", "connections": {"D": [6], "CLK": [2], "RESET_B": [3], "Q": [4]}},
+             "inverter": {"type": "sg13g2_inv_1", "connections": {"A": [4], "Y": [5]}}}
+    text = logic_netlist.spice_netlist(design(cells), logic_netlist.cell_pins(CELLS), "npath_fll")
+    lines = text.splitlines()
+    assert lines[1] == ".subckt npath_fll clk rst_n code0 code1 vdd vss"
+    assert "x0 code0 clk n6 rst_n vdd vss sg13g2_dfrbpq_1" in lines
+    assert "x1 code1 code0 vdd vss sg13g2_inv_1" in lines
+
+
+def test_netlist_refuses_what_it_cannot_write():
+    pins = logic_netlist.cell_pins(CELLS)
+    unknown = {"x": {"type": "sg13g2_nand2_1", "connections": {"A": [2]}}}
+    with pytest.raises(logic_netlist.NetlistError, match="lacks"):
+        logic_netlist.spice_netlist(design(unknown), pins, "npath_fll")
+    open_pin = {"x": {"type": "sg13g2_inv_1", "connections": {"A": [2]}}}
+    with pytest.raises(logic_netlist.NetlistError, match="unconnected"):
+        logic_netlist.spice_netlist(design(open_pin), pins, "npath_fll")
+    extra_pin = {"x": {"type": "sg13g2_inv_1", "connections": {"A": [2], "Y": [4], "B": [3]}}}
+    with pytest.raises(logic_netlist.NetlistError, match="lacks"):
+        logic_netlist.spice_netlist(design(extra_pin), pins, "npath_fll")
+    with pytest.raises(logic_netlist.NetlistError, match="no module"):
+        logic_netlist.spice_netlist(design({}), pins, "other")
+    tied = design({})
+    tied["modules"]["npath_fll"]["ports"]["code"]["bits"] = ["0", 5]
+    with pytest.raises(logic_netlist.NetlistError, match="constant"):
+        logic_netlist.spice_netlist(tied, pins, "npath_fll")
