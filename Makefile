@@ -53,7 +53,7 @@ $(LAYOUTS) &: $(CELLS:%=layout/%.tcl) layout/extblock.py
 
 # Loop logic: the stock flow's synthesis to the kit's cells, then a SPICE
 # netlist of those cells with the kit's pin order for the locked benches
-logic: build/logic/npath_fll.spice
+logic: build/logic/npath_fll.spice build/logic/npath_fll_cosim.vvp
 
 build/logic/npath_fll.v: rtl/npath_fll.sv flow/config.mk flow/constraint.sdc
 	@mkdir -p build/logic
@@ -68,6 +68,11 @@ build/logic/npath_fll.spice: build/logic/npath_fll.v npath/logic_netlist.py
 	  read_verilog $<; hierarchy -top npath_fll; write_json build/logic/npath_fll.json"
 	$(PYTHON) -m npath.logic_netlist build/logic/npath_fll.json \
 	  $(STDCELLS)/spice/sg13g2_stdcell.spice --out $@
+
+# The same netlist as kit cells in Icarus, for d_cosim in ngspice
+build/logic/npath_fll_cosim.vvp: benches/npath_fll_cosim.v build/logic/npath_fll.v
+	iverilog -g2012 -s npath_fll_cosim -o $@ $^ $(STDCELLS)/verilog/sg13g2_stdcell.v \
+	  $(STDCELLS)/verilog/sg13g2_udp.v > build/logic/cosim.log 2>&1 || { cat build/logic/cosim.log; exit 1; }
 
 sim: netlist layout
 	signoff sim signoff/npath.toml $(BENCH) --corner $(CORNER)

@@ -9,6 +9,9 @@
 .param load_side=8.1u
 .option method=gear reltol=1e-4
 
+* Every run steps by at most 4 ps, as in the filter bench, at half the CPU
+* time of 1 ps.
+
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vtune tsrc 0 {vtune}
@@ -39,13 +42,13 @@ save v(out) v(xdut.xcore.t1)
 * own each, because after a reset the operating point at ss_cold failed.
 let tone_v = @vtone[dc]
 if tone_v = 0
-  tran 1p 4.5n
+  tran 4p 4.5n
   let half = @vdd[dc] / 2
   meas tran ring_period trig v(xdut.xcore.t1) val=$&half rise=3 targ v(xdut.xcore.t1) val=$&half rise=7
   let fc_hz = floor(4 / ring_period / 1e6) * 1e6
   echo "fc_hz $&fc_hz" > ring.txt
 else
-  tran 1p 8.5n
+  tran 4p 8.5n
   wrdata run.dat v(out)
 end
 .endc

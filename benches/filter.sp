@@ -6,6 +6,10 @@
 .param tone=0 polarity=1 fc=3.5e9 offset=1.5e9
 .option method=gear reltol=1e-4
 
+* Every run steps by at most 4 ps. Against 1 ps this moved fc by 0.3%, the
+* centre gain by 0.05 dB and the rejection by 0.06 dB at tt, at half the CPU
+* time (schematic, signoff sim at tt).
+
 * supplies: the enable buffer has its own, so that power_mw is the filter's
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
@@ -36,7 +40,7 @@ option numdgt=9
 save v(out) v(en) v(xdut.xcore.t1) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.p3) v(xdut.xcore.p4) v(xdut.xcore.p5) i(vdd) i(vtune)
 
 * ring frequency, input at rest
-tran 1p 5n
+tran 4p 5n
 let half = @vdd[dc] / 2
 meas tran ring_period trig v(xdut.xcore.t1) val=$&half rise=3 targ v(xdut.xcore.t1) val=$&half rise=8
 let fc_hz = floor(5 / ring_period / 1e6) * 1e6
@@ -64,11 +68,11 @@ alterparam tone = $&tone_v
 
 * sign pair
 reset
-tran 1p 14n
+tran 4p 14n
 wrdata pos.dat v(out) v(en) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.p3) v(xdut.xcore.p4) v(xdut.xcore.p5) i(vdd) i(vtune)
 alterparam polarity = -1
 reset
-tran 1p 14n
+tran 4p 14n
 wrdata neg.dat v(out) v(en) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.p3) v(xdut.xcore.p4) v(xdut.xcore.p5) i(vdd) i(vtune)
 .endc
 

@@ -35,6 +35,18 @@ def cell_pins(spice_text):
     return pins
 
 
+def cell_bodies(spice_text, names):
+    """The kit's own subcircuits of the named cells, as the kit writes them."""
+    bodies = {}
+    for match in re.finditer(r"^\.subckt (\S+) .*?^\.ends[^\n]*\n", spice_text, re.M | re.S | re.I):
+        if match.group(1) in names:
+            bodies[match.group(1)] = match.group(0)
+    missing = sorted(set(names) - set(bodies))
+    if missing:
+        raise NetlistError(f"the cell library has no {', '.join(missing)}")
+    return [bodies[name] for name in sorted(bodies)]
+
+
 def port_nets(module):
     """SPICE names of the module's port bits, buses as name0, name1 ...,
     and the subcircuit's port list in declaration order."""
@@ -104,12 +116,18 @@ def main():
     args = parser.parse_args()
     try:
         design = json.loads(args.json.read_text())
-        text = spice_netlist(design, cell_pins(args.cells.read_text()), args.top)
+        library = args.cells.read_text()
+        text = spice_netlist(design, cell_pins(library), args.top)
+        count = len(re.findall(r"^x", text, re.M))
+        # The kit's subcircuits of the cells used follow, because a bench
+        # gets only the cells that its configuration lists.
+        used = set(re.findall(r"^x\S* .* (\S+)$", text, re.M))
+        text += "\n* the kit's cells, copied from its SPICE library at build time\n"
+        text += "".join(cell_bodies(library, used))
     except (OSError, ValueError, KeyError) as error:
         print(f"logic_netlist: {error}", file=sys.stderr)
         return 1
     args.out.write_text(text)
-    count = len(re.findall(r"^x", text, re.M))
     print(f"logic_netlist: {count} cells in {args.out}")
     return 0
 

@@ -6,10 +6,10 @@ import sys
 
 import numpy as np
 
-from npath import model
+from npath import fll, model
 from npath.blocks import run_deck, signoff_environment, wire_loads, write_deck
 from npath.fit import fit_noise, fit_terms
-from npath.measure import MeasurementError
+from npath.measure import MeasurementError, read_wrdata
 
 BANK_RECORDS = [f"dc{k}.dat" for k in range(1, 6)] + [f"ac{k}.dat" for k in range(1, 6)] + \
     ["nodes_in.dat", "nodes_out.dat"]
@@ -36,6 +36,38 @@ def fitted_system(folder, header, netlist, vdd, load_side=None):
     run_deck(write_deck("model_clock", folder, header, netlist, loads=loads), CLOCK_RECORDS)
     terms = fit_terms(folder, vdd)
     return loads, terms, model.periodic_system(terms)
+
+
+def loop_law(folder, header, netlist, terms):
+    """Ring frequency at each code: the DAC's levels into the running ring,
+    taken through the fitted tuning law."""
+    run_deck(write_deck("model_dac", folder, header, netlist), ["dac_levels.dat"])
+    record = read_wrdata(folder / "dac_levels.dat", ["level"], scale="code")
+    if not np.array_equal(record["code"], np.arange(fll.CODES)):
+        raise MeasurementError("dac_levels.dat does not hold codes 0 to 63 in order")
+    levels = record["level"]
+    return levels, fll.ring_law(terms.tune_v, terms.tune_hz, levels)
+
+
+def loop_figures(levels, law):
+    """The lock for an N in the middle of the corner's range and for channel 1 (N = 91)."""
+    figures = {
+        "dac_code0_v": levels[0],
+        "dac_code63_v": levels[-1],
+        "law_code0_mhz": law[0] / 1e6,
+        "law_code63_mhz": law[-1] / 1e6,
+    }
+    for prefix, n in (("", fll.in_range_target(law)), ("91", 91)):
+        result = fll.worst_lock(law, n)
+        figures.update({
+            f"fll{prefix}_n": n,
+            f"fll{prefix}_code": result.state.code,
+            f"fll{prefix}_freq_mhz": result.ring_hz / 1e6,
+            f"lock{prefix}_error_pct": result.error_pct,
+            f"fll{prefix}_flag": result.state.flag,
+            f"lock{prefix}_us": result.settle_s * 1e6,
+        })
+    return figures
 
 
 def summary(terms):
@@ -113,7 +145,12 @@ def model_figures(folder, header, netlist, vdd, temp):
     figures["nf_folding_db"] = 10 * np.log10(folding)
     figures["nf_db"] = 10 * np.log10(path_factor * folding)
 
-    (folder / "terms.json").write_text(json.dumps(terms_record(terms), indent=1))
+    levels, law = loop_law(folder, header, netlist, terms)
+    figures.update(loop_figures(levels, law))
+
+    record = terms_record(terms)
+    record["dac_levels"] = list(levels)
+    (folder / "terms.json").write_text(json.dumps(record, indent=1))
     return figures, terms
 
 

@@ -21,9 +21,15 @@ from npath.measure import (
     supply_power_mw,
 )
 
-TONE_KEYS = ("fc_hz", "f_lo_hz", "f_hi_hz", "amplitude_v", "t_enable_s", "t_fit_s", "vdd", "vtune")
+# The locked filter has no tune source: its DAC runs from vdd, so its tone
+# file has no vtune and its records no i(vtune).
+TONE_KEYS = ("fc_hz", "f_lo_hz", "f_hi_hz", "amplitude_v", "t_enable_s", "t_fit_s", "vdd")
 GATES = [f"v(xdut.xcore.p{phase})" for phase in range(1, 6)]
-COLUMNS = ["v(out)", "v(en)"] + GATES + ["i(vdd)", "i(vtune)"]
+COLUMNS = ["v(out)", "v(en)"] + GATES + ["i(vdd)"]
+
+
+def columns(tones):
+    return COLUMNS + (["i(vtune)"] if "vtune" in tones else [])
 
 STEP = 1e-12
 WINDOW = 1.0e-9
@@ -75,8 +81,8 @@ def read_runs(folder):
     folder = Path(folder)
     tones = read_tones(folder / "tones.txt")
     stop = tones["t_fit_s"] + WINDOW
-    pos = read_wrdata(folder / "pos.dat", COLUMNS, min_stop=stop)
-    neg = read_wrdata(folder / "neg.dat", COLUMNS, min_stop=stop)
+    pos = read_wrdata(folder / "pos.dat", columns(tones), min_stop=stop)
+    neg = read_wrdata(folder / "neg.dat", columns(tones), min_stop=stop)
     return tones, pos, neg
 
 
@@ -135,7 +141,7 @@ def measure(folder):
 
     # Supply power
     powers = [
-        supply_power_mw(run["time"], run["i(vdd)"], vdd, run["i(vtune)"], tones["vtune"],
+        supply_power_mw(run["time"], run["i(vdd)"], vdd, run.get("i(vtune)", 0.0), tones.get("vtune", 0.0),
                         t_fit, run["time"][-1])
         for run in (pos, neg)
     ]

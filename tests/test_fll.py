@@ -308,3 +308,25 @@ def test_netlist_refuses_what_it_cannot_write():
     tied["modules"]["npath_fll"]["ports"]["code"]["bits"] = ["0", 5]
     with pytest.raises(logic_netlist.NetlistError, match="constant"):
         logic_netlist.spice_netlist(tied, pins, "npath_fll")
+
+
+def test_cell_bodies_copy_the_kits_subcircuits():
+    bodies = logic_netlist.cell_bodies(CELLS, {"sg13g2_inv_1"})
+    assert bodies == [".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n"]
+    with pytest.raises(logic_netlist.NetlistError, match="no sg13g2_nand2_1"):
+        logic_netlist.cell_bodies(CELLS, {"sg13g2_inv_1", "sg13g2_nand2_1"})
+
+
+def test_model_bench_loop_figures_for_both_targets():
+    from npath import model_bench
+    levels = np.linspace(0.66, 1.2, 64)
+    law = straight_law()
+    figures = model_bench.loop_figures(levels, law)
+    assert figures["dac_code0_v"] == pytest.approx(0.66) and figures["dac_code63_v"] == pytest.approx(1.2)
+    assert figures["law_code0_mhz"] == pytest.approx(3740) and figures["law_code63_mhz"] == pytest.approx(3320)
+    assert figures["fll_n"] == 92 and figures["fll91_n"] == 91
+    assert figures["fll91_flag"] == 0 and abs(figures["lock91_error_pct"]) < 0.3
+    # outside the range the flag is the answer: 3366 MHz at code 0 is 3.7% slow
+    slow = model_bench.loop_figures(levels, law * 0.9)
+    assert slow["fll91_flag"] == -1 and slow["lock91_error_pct"] < -3
+    assert slow["fll_flag"] == 0 and abs(slow["lock_error_pct"]) < 0.3

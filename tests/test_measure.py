@@ -285,11 +285,13 @@ FIGURES += [f"{name}{phase}_{unit}" for phase in range(1, 6)
             for name, unit in (("peak", "v"), ("width_low", "ps"), ("width_half", "ps"))]
 
 
-def write_bench(folder, lower=0.05, upper=0.08, swing=1.0, centre=CENTRE):
+def write_bench(folder, lower=0.05, upper=0.08, swing=1.0, centre=CENTRE, tune_source=True):
     tones = {
         "fc_hz": centre, "f_lo_hz": centre - 1.5e9, "f_hi_hz": centre + 1.5e9,
         "amplitude_v": AMPLITUDE, "t_enable_s": 0.0, "t_fit_s": T_FIT, "vdd": VDD, "vtune": 0.95,
     }
+    if not tune_source:
+        del tones["vtune"]
     (folder / "tones.txt").write_text("".join(f"{key} {value!r}\n" for key, value in tones.items()))
 
     for seed, (run, sign) in enumerate((("pos", 1), ("neg", -1))):
@@ -309,9 +311,12 @@ def write_bench(folder, lower=0.05, upper=0.08, swing=1.0, centre=CENTRE):
         i_vdd = np.where(time < 5e-9, -50e-3, SUPPLY[run])
         i_tune = np.full(time.size, -0.2e-3)
 
-        columns = [time, common + sign * signal, enable, *(swing * gate for gate in gates),
-                   i_vdd, i_tune]
-        header = "time " + " ".join(post_filter.COLUMNS)
+        columns = [time, common + sign * signal, enable, *(swing * gate for gate in gates), i_vdd]
+        names = post_filter.COLUMNS
+        if tune_source:
+            columns.append(i_tune)
+            names = names + ["i(vtune)"]
+        header = "time " + " ".join(names)
         np.savetxt(folder / f"{run}.dat", np.column_stack(columns), fmt="% .10e",
                    header=header, comments="")
 
@@ -375,6 +380,15 @@ def test_post_filter_worse_side(tmp_path, lower, upper):
         assert figures[name] == pytest.approx(answer[name], abs=0.01)
     worse = "reject_lo_db" if lower > upper else "reject_hi_db"
     assert figures["reject_db"] == figures[worse]
+
+
+def test_post_filter_without_a_tune_source(tmp_path):
+    # the locked filter's DAC runs from vdd, so only vdd's power counts
+    write_bench(tmp_path, tune_source=False)
+    figures, _ = post_filter.measure(tmp_path)
+    vdd_only = sum(-VDD * current for current in SUPPLY.values()) / 2 * 1e3
+    assert figures["power_mw"] == pytest.approx(vdd_only, abs=0.01)
+    assert figures["gain_db"] == pytest.approx(db(0.8), abs=0.01)
 
 
 def test_post_filter_missing_run(bench, tmp_path):
