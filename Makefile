@@ -15,7 +15,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_WORK := $(abspath build/logic/orfs)
 LOGIC_RESULTS := $(LOGIC_WORK)/results/ihp-sg13g2/npath_fll/base
 
-.PHONY: all netlist layout logic sim test power plots bandwidth sweep output-node datasheet crossings clean
+.PHONY: all netlist layout logic sim test power plots bandwidth sweep output-node datasheet crossings reach clean
 
 all: netlist
 
@@ -122,3 +122,10 @@ datasheet: netlist layout
 # Each leaf's block bench at the crossings of the corners (outside CI)
 crossings: netlist layout
 	signoff run crossings/npath_crossings.toml --only spec
+
+# The tuning range and the lock to channel 1 over supply and temperature at
+# tt, from the loop model on block runs (outside CI)
+reach: netlist layout
+	signoff sim signoff/npath.toml reach --corner tt --at vdd=1.14,1.2,1.26 \
+	  --at temp=-40,27,85 --out build/signoff/reach
+	$(PYTHON) -m npath.reach build/signoff/reach/spec/reach

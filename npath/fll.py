@@ -60,6 +60,8 @@ class State:
     locked: bool = False
     slow: bool = False
     fast: bool = False
+    search_window: int = SEARCH_WINDOW
+    track_window: int = TRACK_WINDOW
 
     @property
     def searching(self):
@@ -67,7 +69,7 @@ class State:
 
     @property
     def window(self):
-        return SEARCH_WINDOW if self.searching else TRACK_WINDOW
+        return self.search_window if self.searching else self.track_window
 
     @property
     def flag(self):
@@ -81,12 +83,12 @@ def step(state, count, n):
         # A ring still too fast keeps the bit on trial, because a higher code is
         # a higher tune and a slower ring.
         bit = state.search_bit
-        code = state.code if count > target_count(n, SEARCH_WINDOW) else state.code & ~(1 << bit)
+        code = state.code if count > target_count(n, state.search_window) else state.code & ~(1 << bit)
         if bit > 0:
             code |= 1 << (bit - 1)
         return replace(state, code=code, search_bit=bit - 1)
 
-    target, band = target_count(n, TRACK_WINDOW), dead_band(n)
+    target, band = target_count(n, state.track_window), dead_band(n)
     above = count > target + band
     below = count + band < target
     code = state.code
@@ -95,8 +97,8 @@ def step(state, count, n):
     if below and code > 0:
         code -= 1
     in_band = 0 if (above or below) else min(state.in_band + 1, LOCK_WINDOWS)
-    return State(code=code, search_bit=-1, in_band=in_band, locked=in_band == LOCK_WINDOWS,
-                 slow=below and state.code == 0, fast=above and state.code == TOP_CODE)
+    return replace(state, code=code, search_bit=-1, in_band=in_band, locked=in_band == LOCK_WINDOWS,
+                   slow=below and state.code == 0, fast=above and state.code == TOP_CODE)
 
 
 @dataclass(frozen=True)
@@ -134,7 +136,7 @@ def law_check(law_hz):
     return law
 
 
-def lock(law_hz, n, phase=0.0, max_windows=40):
+def lock(law_hz, n, phase=0.0, max_windows=40, search_window=SEARCH_WINDOW, track_window=TRACK_WINDOW):
     """Run the loop from reset on a ring whose frequency at each code is law_hz.
 
     It runs until `locked`, `slow` or `fast` rises, or for max_windows windows.
@@ -143,7 +145,7 @@ def lock(law_hz, n, phase=0.0, max_windows=40):
     law = law_check(law_hz)
     if not 1 <= n <= 255:
         raise LoopError(f"target N = {n} is outside 1 to 255")
-    state = State()
+    state = State(search_window=search_window, track_window=track_window)
     time = START_CYCLES / REF_HZ
     windows = []
     settle = math.inf

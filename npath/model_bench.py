@@ -8,7 +8,7 @@ import numpy as np
 
 from npath import fll, model
 from npath.blocks import run_deck, signoff_environment, wire_loads, write_deck
-from npath.fit import fit_noise, fit_terms
+from npath.fit import TUNE_V, fit_clock, fit_noise, fit_terms
 from npath.measure import MeasurementError, read_wrdata
 
 BANK_RECORDS = [f"dc{k}.dat" for k in range(1, 6)] + [f"ac{k}.dat" for k in range(1, 6)] + \
@@ -38,7 +38,7 @@ def fitted_system(folder, header, netlist, vdd, load_side=None):
     return loads, terms, model.periodic_system(terms)
 
 
-def loop_law(folder, header, netlist, terms):
+def loop_law(folder, header, netlist, tune_v, tune_hz):
     """Ring frequency at each code: the DAC's levels into the running ring,
     taken through the fitted tuning law."""
     run_deck(write_deck("model_dac", folder, header, netlist), ["dac_levels.dat"])
@@ -46,7 +46,17 @@ def loop_law(folder, header, netlist, terms):
     if not np.array_equal(record["code"], np.arange(fll.CODES)):
         raise MeasurementError("dac_levels.dat does not hold codes 0 to 63 in order")
     levels = record["level"]
-    return levels, fll.ring_law(terms.tune_v, terms.tune_hz, levels)
+    return levels, fll.ring_law(tune_v, tune_hz, levels)
+
+
+def loop_only(folder, header, netlist, vdd):
+    """The loop's figures from the clock path's and the DAC's block runs alone,
+    for the reach table."""
+    loads = wire_loads(netlist)
+    run_deck(write_deck("model_clock", folder, header, netlist, loads=loads), CLOCK_RECORDS)
+    _, tune_hz, _ = fit_clock(folder, vdd)
+    levels, law = loop_law(folder, header, netlist, TUNE_V, tune_hz)
+    return loop_figures(levels, law)
 
 
 def loop_figures(levels, law):
@@ -145,7 +155,7 @@ def model_figures(folder, header, netlist, vdd, temp):
     figures["nf_folding_db"] = 10 * np.log10(folding)
     figures["nf_db"] = 10 * np.log10(path_factor * folding)
 
-    levels, law = loop_law(folder, header, netlist, terms)
+    levels, law = loop_law(folder, header, netlist, terms.tune_v, terms.tune_hz)
     figures.update(loop_figures(levels, law))
 
     record = terms_record(terms)
@@ -165,6 +175,10 @@ def print_figures(figures):
 def main():
     try:
         folder, header, netlist = signoff_environment()
+        if "--loop" in sys.argv[1:]:
+            vdd, temp = corner_value("SIGNOFF_VDD"), corner_value("SIGNOFF_TEMP")
+            print_figures({"vdd_v": vdd, "temp_c": temp, **loop_only(folder, header, netlist, vdd)})
+            return 0
         figures, _ = model_figures(folder, header, netlist, corner_value("SIGNOFF_VDD"), corner_value("SIGNOFF_TEMP"))
         print_figures(figures)
     except (MeasurementError, model.ModelError) as error:

@@ -330,3 +330,32 @@ def test_model_bench_loop_figures_for_both_targets():
     slow = model_bench.loop_figures(levels, law * 0.9)
     assert slow["fll91_flag"] == -1 and slow["lock91_error_pct"] < -3
     assert slow["fll_flag"] == 0 and abs(slow["lock_error_pct"]) < 0.3
+
+
+def reach_log(folder, vdd, temp, flag, error):
+    folder.mkdir()
+    figures = {"vdd_v": vdd, "temp_c": temp, "law_code0_mhz": 3740, "law_code63_mhz": 3320,
+               "fll91_code": 37, "fll91_flag": flag, "lock91_error_pct": error}
+    (folder / "run.log").write_text("ngspice noise\n" + "".join(f"{k} = {v}\n" for k, v in figures.items()))
+    return folder / "run.log"
+
+
+def test_reach_table_sorts_and_names_the_flags(tmp_path):
+    from npath import reach
+    runs = [reach.read_run(reach_log(tmp_path / "a", 1.26, 85, 1, 4.2)),
+            reach.read_run(reach_log(tmp_path / "b", 1.14, -40, -1, -3.1)),
+            reach.read_run(reach_log(tmp_path / "c", 1.2, -40, 0, 0.12))]
+    rows = reach.table(runs).splitlines()[2:]
+    assert rows[0].split()[:2] == ["-40", "1.14"] and "slow" in rows[0]
+    assert rows[1].split()[:2] == ["-40", "1.20"] and "locked at code 37, +0.12%" in rows[1]
+    assert rows[2].split()[:2] == ["85", "1.26"] and "fast" in rows[2]
+
+
+def test_reach_fails_on_missing_figures(tmp_path):
+    from npath import reach
+    log = reach_log(tmp_path / "a", 1.2, 27, 0, 0.1)
+    log.write_text(log.read_text().replace("fll91_flag", "other"))
+    with pytest.raises(reach.MeasurementError, match="fll91_flag"):
+        reach.read_run(log)
+    with pytest.raises(reach.MeasurementError, match="no reach runs"):
+        reach.table([])
