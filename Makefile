@@ -15,7 +15,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_WORK := $(abspath build/logic/orfs)
 LOGIC_RESULTS := $(LOGIC_WORK)/results/ihp-sg13g2/npath_fll/base
 
-.PHONY: all netlist layout logic sim test power plots bandwidth sweep output-node datasheet crossings reach clean
+.PHONY: all netlist layout logic sim test power plots bandwidth sweep output-node datasheet crossings reach locked-loop clean
 
 all: netlist
 
@@ -129,3 +129,9 @@ reach: netlist layout
 	signoff sim signoff/npath.toml reach --corner tt --at vdd=1.14,1.2,1.26 \
 	  --at temp=-40,27,85 --out build/signoff/reach
 	$(PYTHON) -m npath.reach build/signoff/reach/spec/reach
+
+# The locked filter's closed loop on transistors, with the RTL in d_cosim and
+# short windows, against the loop model (outside CI, about an hour)
+locked-loop: netlist layout
+	signoff sim signoff/npath.toml locked_loop --corner $(CORNER) --samples 0 \
+	  --out build/signoff/locked_loop_$(CORNER)

@@ -11,7 +11,7 @@
 * The loop logic: its synthesised netlist of kit cells, run by Icarus through
 * d_cosim, because at transistor level its 500 cells cost about forty times
 * the core's time a time point.
-.include npath_fll_cosim.spice
+.include ../benches/npath_fll_cosim.spice
 .model fll_cells d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/npath_fll_cosim.vvp"]
 
 * supplies: the kit buffers of the bench have their own, so that power_mw is
