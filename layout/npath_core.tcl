@@ -194,7 +194,7 @@ proc top {box} {
 
 set ring [leaf_boxes npath_ring {t1 t2 t3 t4 t5 en_ring tune vdd vss}]
 set pd [leaf_boxes npath_powerdown {en en_ring sleep vdd vss}]
-set pulses [leaf_boxes npath_pulses {t1 t2 t3 t4 t5 sleep vdd vss}]
+set pulses [leaf_boxes npath_pulses {t1 t2 t3 t4 t5 sleep ck_en ck vdd vss}]
 set drivers [leaf_boxes npath_drivers {vdd vss}]
 set bank [leaf_boxes npath_bank {in out vss}]
 
@@ -275,6 +275,17 @@ vwire metal3 $sleep_x $pd_sleep_y $sleep_top
 cut via2 $sleep_x $sleep_top
 hwire metal2 $sleep_top $sleep_x [expr {$pulses_left + 0.2}]
 
+# Clock tap: ck_en and ck straight down past the ring's left side to the
+# bottom edge, where the prescaler will sit. ck crosses the tap tracks on
+# Metal2 and turns to Metal3 below them, over the enable wire.
+set ck_en_x [centre_x [dict get $pulses ck_en]]
+rect metal3 [expr {$ck_en_x - 0.1}] 0 [expr {$ck_en_x + 0.1}] [expr {$pulses_y + 0.2}]
+set ck_x [centre_x [dict get $pulses ck]]
+set ck_turn [expr {$ring_h - 0.4}]
+vwire metal2 $ck_x $ck_turn [expr {$pulses_y + 0.05}]
+cut via2 $ck_x $ck_turn
+rect metal3 [expr {$ck_x - 0.1}] 0 [expr {$ck_x + 0.1}] [expr {$ck_turn + 0.15}]
+
 # Straps from each pulse gate to its driver, and from each driver to its
 # path. All five of each are alike, so the phases see equal wiring.
 for {set k 1} {$k <= 5} {incr k} {
@@ -311,12 +322,14 @@ leaf_pin in metal3 $bank in 0 $bank_y 1
 leaf_pin out metal3 $bank out 0 $bank_y 2
 leaf_pin en metal2 $pd en $pd_x 0 3
 leaf_pin tune metal2 $ring tune $ring_x 0 4
-leaf_pin vdd_pd metal1 $pd vdd $pd_x 0 5
-leaf_pin vdd_ring metal1 $ring vdd $ring_x 0 6
-leaf_pin vdd_pulses metal1 $pulses vdd 0 $pulses_y 7
-leaf_pin vdd_drivers metal1 $drivers vdd 0 $drivers_y 8
+pin ck_en metal3 [expr {$ck_en_x - 0.1}] 0 [expr {$ck_en_x + 0.1}] 0.2 5
+pin ck metal3 [expr {$ck_x - 0.1}] 0 [expr {$ck_x + 0.1}] 0.2 6
+leaf_pin vdd_pd metal1 $pd vdd $pd_x 0 7
+leaf_pin vdd_ring metal1 $ring vdd $ring_x 0 8
+leaf_pin vdd_pulses metal1 $pulses vdd 0 $pulses_y 9
+leaf_pin vdd_drivers metal1 $drivers vdd 0 $drivers_y 10
 rect metal1 $spine_x 1.0 $spine_right 2.0
-pin vss metal1 $spine_x 1.0 $spine_right 2.0 9
+pin vss metal1 $spine_x 1.0 $spine_right 2.0 11
 
 select top cell
 writeall force npath_core

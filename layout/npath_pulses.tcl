@@ -1,5 +1,5 @@
-# npath_pulses: five tap inverters, an equal-length crossbar on u, and five
-# columns of x inverter, pulse gate and NOR
+# npath_pulses: five tap inverters with their clock NANDs, an equal-length
+# crossbar on u, and five columns of x inverter, pulse gate and NOR
 
 # Device sizes (um, total width of two fingers)
 set length 0.13
@@ -17,6 +17,12 @@ set gate_pb_w 7.0
 set gate_na_w 12.0
 set gate_nb_w 12.0
 
+# Clock tap NAND, one finger each (um)
+set tap_pc_w 1.0
+set tap_pe_w 1.0
+set tap_nc_w 1.5
+set tap_ne_w 1.5
+
 # Floorplan (um). Column k is centred on its gate at x = pitch * k. Tap
 # inverter j sits halfway between the two columns that its u feeds, at
 # tap_x0 + tap_pitch * j.
@@ -32,6 +38,15 @@ set nor_column 2.2
 set t_tap 0.9
 set u_tap 0.85
 set track_pitch 1.4
+
+# Clock tap NAND j: its u column nand_offset right of tap inverter j, the
+# ck_en column nand_pitch further on, and the u landing u_landing left of
+# the u column. ck_en runs along the row at ck_en_y and leaves at ck_en_x.
+set nand_offset 1.9
+set nand_pitch 1.1
+set u_landing 0.8
+set ck_en_y 1.6
+set ck_en_x [expr {$tap_x0 + $tap_pitch - 2.5}]
 
 # Taps feeding each gate: q_k = NAND(x_a, y_b)
 set gate_x {1 3 5 2 4}
@@ -101,6 +116,11 @@ foreach {name type w} [list \
     set width($name) [expr {double($w) / $fingers}]
     set gate_row [expr {$type eq "nmos" ? "top" : "bottom"}]
     set cell($name) [mos npath_pulses_$name $type $width($name) $length $fingers $gate_row]
+}
+foreach {name type w} [list pc pmos $tap_pc_w pe pmos $tap_pe_w nc nmos $tap_nc_w ne nmos $tap_ne_w] {
+    set width($name) $w
+    set gate_row [expr {$type eq "nmos" ? "top" : "bottom"}]
+    set cell($name) [mos npath_pulses_$name $type $w $length 1 $gate_row]
 }
 
 # Vertical plan, bottom to top: vss rail, tap inverters, vdd rail,
@@ -173,6 +193,59 @@ for {set j 1} {$j <= 5} {incr j} {
     dict set u_riser $j $x
     pin t$j metal2 [expr {$xt - 0.1}] 0 [expr {$xt + 0.1}] 0.2 $j
 }
+
+# Clock tap NANDs, all five drawn alike. Column a (Mpc, Mnc) takes u and
+# column b (Mpe, Mne) takes ck_en. Each output runs down the left strip of
+# Mnc to the bottom edge, so the four dummies carry the same stub as ck.
+set nand_dx [expr {$strip_dx / 2.0}]
+set tap_nvia [expr {$tap_ntop - 0.22}]
+set tap_pvia [expr {$tap_pbottom + 0.22}]
+for {set j 1} {$j <= 5} {incr j} {
+    set x [expr {$tap_x0 + $tap_pitch * $j}]
+    set xa [expr {$x + $nand_offset}]
+    set xb [expr {$xa + $nand_pitch}]
+    set xu [expr {$xa - $u_landing}]
+    place_nmos $cell(nc) b${j}_mnc $xa $tap_ntop
+    place_pmos $cell(pc) b${j}_mpc $xa $tap_pbottom
+    place_nmos $cell(ne) b${j}_mne $xb $tap_ntop
+    place_pmos $cell(pe) b${j}_mpe $xb $tap_pbottom
+
+    # Supplies
+    foreach xs [list [expr {$xa - $nand_dx}] [expr {$xb + $nand_dx}]] {
+        rect metal1 [expr {$xs - 0.13}] [expr {$tap_pbottom + $width(pc) - 0.1}] \
+            [expr {$xs + 0.13}] $tap_vdd
+    }
+    set xs [expr {$xb + $nand_dx}]
+    rect metal1 [expr {$xs - 0.13}] $rail [expr {$xs + 0.13}] \
+        [expr {$tap_ntop - $width(ne) + 0.1}]
+
+    # Gates: u from the riser, ck_en down from the row
+    gate_pad [expr {$xu - 0.15}] [expr {$xa + $nand_dx}] $tap_ntop $tap_pbottom
+    gate_pad [expr {$xb - $nand_dx}] [expr {$xb + $nand_dx}] $tap_ntop $tap_pbottom
+    hwire metal2 $tap_mid $x $xu
+    cut via1 $xu $tap_mid
+    landing $xb $tap_mid
+    vwire metal3 $xb $ck_en_y $tap_mid
+
+    # Stack node
+    cut via1 [expr {$xa + $nand_dx}] $tap_nvia
+    cut via1 [expr {$xb - $nand_dx}] $tap_nvia
+    hwire metal2 $tap_nvia [expr {$xa + $nand_dx}] [expr {$xb - $nand_dx}]
+
+    # Output
+    cut via1 [expr {$xa - $nand_dx}] $tap_nvia
+    cut via1 [expr {$xa + $nand_dx}] $tap_pvia
+    cut via1 [expr {$xb - $nand_dx}] $tap_pvia
+    vwire metal2 [expr {$xa - $nand_dx}] 0.15 $tap_pvia
+    hwire metal2 $tap_pvia [expr {$xa - $nand_dx}] [expr {$xb - $nand_dx}]
+    if {$j == 1} {
+        pin ck metal2 [expr {$xa - $nand_dx - 0.1}] 0 [expr {$xa - $nand_dx + 0.1}] 0.2 13
+    }
+    set ck_en_end $xb
+}
+hwire metal3 $ck_en_y $ck_en_x $ck_en_end
+vwire metal3 $ck_en_x 0.15 $ck_en_y
+pin ck_en metal3 [expr {$ck_en_x - 0.1}] 0 [expr {$ck_en_x + 0.1}] 0.2 7
 
 # Columns. From the left: the x inverter, the gate's x half (Mna, Mpa), its
 # y half (Mnb, Mpb), the NOR's u half (Mna, Mpb) and its sleep half (Mnb,
@@ -269,7 +342,7 @@ for {set k 1} {$k <= 5} {incr k} {
     dict lappend u_drops $a $uinv
     dict lappend u_drops $b $unor
     lappend sleep_drops $csleep
-    pin q$k metal2 [expr {$xc - 0.15}] [expr {$height - 0.2}] [expr {$xc + 0.15}] $height [expr {6 + $k}]
+    pin q$k metal2 [expr {$xc - 0.15}] [expr {$height - 0.2}] [expr {$xc + 0.15}] $height [expr {7 + $k}]
 }
 
 # Crossbar on Metal4. Every u has the same three Metal3 verticals through
@@ -328,5 +401,5 @@ for {set i 0} {$i < [llength $rows]} {incr i} {
     }
 }
 
-pin vdd metal1 $left $col_vdd $right $height 12
-pin vss metal1 $left 0 $right $rail 13
+pin vdd metal1 $left $col_vdd $right $height 14
+pin vss metal1 $left 0 $right $rail 15
