@@ -275,13 +275,13 @@ vwire metal3 $sleep_x $pd_sleep_y $sleep_top
 cut via2 $sleep_x $sleep_top
 hwire metal2 $sleep_top $sleep_x [expr {$pulses_left + 0.2}]
 
-# Clock tap: ck_en and ck straight down past the ring's left side to the
-# bottom edge, where the prescaler will sit. ck crosses the tap tracks on
-# Metal2 and turns to Metal3 below them, over the enable wire.
+# Clock tap: ck_en and ck straight down on Metal3 to the bottom edge left
+# of the ring, where the prescaler will sit. Both pass left of the tap
+# tracks and over the enable wire.
 set ck_en_x [centre_x [dict get $pulses ck_en]]
 rect metal3 [expr {$ck_en_x - 0.1}] 0 [expr {$ck_en_x + 0.1}] [expr {$pulses_y + 0.2}]
 set ck_x [centre_x [dict get $pulses ck]]
-set ck_turn [expr {$ring_h - 0.4}]
+set ck_turn [expr {$pulses_y - 0.5}]
 vwire metal2 $ck_x $ck_turn [expr {$pulses_y + 0.05}]
 cut via2 $ck_x $ck_turn
 rect metal3 [expr {$ck_x - 0.1}] 0 [expr {$ck_x + 0.1}] [expr {$ck_turn + 0.15}]

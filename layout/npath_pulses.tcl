@@ -39,14 +39,13 @@ set t_tap 0.9
 set u_tap 0.85
 set track_pitch 1.4
 
-# Clock tap NAND j: its u column nand_offset right of tap inverter j, the
-# ck_en column nand_pitch further on, and the u landing u_landing left of
-# the u column. ck_en runs along the row at ck_en_y and leaves at ck_en_x.
-set nand_offset 1.9
-set nand_pitch 1.1
+# Clock tap NAND j, left of tap inverter j: the u landing nand_offset left
+# of the inverter, the u column u_landing further left and the ck_en column
+# nand_pitch beyond that. ck_en runs along the row at ck_en_y.
+set nand_offset 2.5
 set u_landing 0.8
+set nand_pitch 1.2
 set ck_en_y 1.6
-set ck_en_x [expr {$tap_x0 + $tap_pitch - 2.5}]
 
 # Taps feeding each gate: q_k = NAND(x_a, y_b)
 set gate_x {1 3 5 2 4}
@@ -195,54 +194,65 @@ for {set j 1} {$j <= 5} {incr j} {
 }
 
 # Clock tap NANDs, all five drawn alike. Column a (Mpc, Mnc) takes u and
-# column b (Mpe, Mne) takes ck_en. Each output runs down the left strip of
-# Mnc to the bottom edge, so the four dummies carry the same stub as ck.
+# column b (Mpe, Mne) takes ck_en. u leaves the riser over the PMOS, clear
+# of the inverter's gate pad, and ck crosses the band between the columns,
+# clear of the u pad. Each output runs down to the bottom edge, so the four
+# dummies carry the same stub as ck. Tap 1's output lies left of the t1
+# input, so that ck crosses no tap track below the generator.
 set nand_dx [expr {$strip_dx / 2.0}]
 set tap_nvia [expr {$tap_ntop - 0.22}]
 set tap_pvia [expr {$tap_pbottom + 0.22}]
+set n_bottom [expr {$tap_ntop - $width(nc) + 0.07}]
 for {set j 1} {$j <= 5} {incr j} {
     set x [expr {$tap_x0 + $tap_pitch * $j}]
-    set xa [expr {$x + $nand_offset}]
-    set xb [expr {$xa + $nand_pitch}]
-    set xu [expr {$xa - $u_landing}]
+    set xu [expr {$x - $nand_offset}]
+    set xa [expr {$xu - $u_landing}]
+    set xb [expr {$xa - $nand_pitch}]
+    set xm [expr {($xa + $xb) / 2.0}]
     place_nmos $cell(nc) b${j}_mnc $xa $tap_ntop
     place_pmos $cell(pc) b${j}_mpc $xa $tap_pbottom
     place_nmos $cell(ne) b${j}_mne $xb $tap_ntop
     place_pmos $cell(pe) b${j}_mpe $xb $tap_pbottom
 
-    # Supplies
-    foreach xs [list [expr {$xa - $nand_dx}] [expr {$xb + $nand_dx}]] {
+    # Supplies on the outer strips
+    foreach xs [list [expr {$xa + $nand_dx}] [expr {$xb - $nand_dx}]] {
         rect metal1 [expr {$xs - 0.13}] [expr {$tap_pbottom + $width(pc) - 0.1}] \
             [expr {$xs + 0.13}] $tap_vdd
     }
-    set xs [expr {$xb + $nand_dx}]
+    set xs [expr {$xb - $nand_dx}]
     rect metal1 [expr {$xs - 0.13}] $rail [expr {$xs + 0.13}] \
         [expr {$tap_ntop - $width(ne) + 0.1}]
 
-    # Gates: u from the riser, ck_en down from the row
-    gate_pad [expr {$xu - 0.15}] [expr {$xa + $nand_dx}] $tap_ntop $tap_pbottom
+    # Gates
+    gate_pad [expr {$xa - $nand_dx}] [expr {$xu + 0.15}] $tap_ntop $tap_pbottom
     gate_pad [expr {$xb - $nand_dx}] [expr {$xb + $nand_dx}] $tap_ntop $tap_pbottom
-    hwire metal2 $tap_mid $x $xu
+    hwire metal2 $tap_pvia $xu $x
+    vwire metal2 $xu $tap_mid $tap_pvia
     cut via1 $xu $tap_mid
     landing $xb $tap_mid
     vwire metal3 $xb $ck_en_y $tap_mid
 
-    # Stack node
-    cut via1 [expr {$xa + $nand_dx}] $tap_nvia
-    cut via1 [expr {$xb - $nand_dx}] $tap_nvia
-    hwire metal2 $tap_nvia [expr {$xa + $nand_dx}] [expr {$xb - $nand_dx}]
+    # Stack node on Metal1 under the output
+    rect metal1 [expr {$xb + 0.125}] $n_bottom [expr {$xa - 0.125}] [expr {$n_bottom + 0.3}]
 
     # Output
-    cut via1 [expr {$xa - $nand_dx}] $tap_nvia
-    cut via1 [expr {$xa + $nand_dx}] $tap_pvia
-    cut via1 [expr {$xb - $nand_dx}] $tap_pvia
-    vwire metal2 [expr {$xa - $nand_dx}] 0.15 $tap_pvia
-    hwire metal2 $tap_pvia [expr {$xa - $nand_dx}] [expr {$xb - $nand_dx}]
+    set xck [expr {$xa + $nand_dx}]
+    cut via1 $xck $tap_nvia
+    cut via1 [expr {$xa - $nand_dx}] $tap_pvia
+    cut via1 [expr {$xb + $nand_dx}] $tap_pvia
+    vwire metal2 $xck 0.15 $tap_nvia
+    hwire metal2 $tap_nvia $xm $xck
+    vwire metal2 $xm $tap_nvia $tap_pvia
+    hwire metal2 $tap_pvia [expr {$xb + $nand_dx}] [expr {$xa - $nand_dx}]
     if {$j == 1} {
-        pin ck metal2 [expr {$xa - $nand_dx - 0.1}] 0 [expr {$xa - $nand_dx + 0.1}] 0.2 13
+        pin ck metal2 [expr {$xck - 0.1}] 0 [expr {$xck + 0.1}] 0.2 13
+        set ck_en_x [expr {$xb - 2.0}]
     }
-    set ck_en_end $xb
 }
+
+# ck_en row, on past tap 5 as far as a sixth NAND would sit, so that every
+# tap inverter lies under the same stretch of it
+set ck_en_end [expr {$tap_x0 + $tap_pitch * 6 - $nand_offset - $u_landing - $nand_pitch}]
 hwire metal3 $ck_en_y $ck_en_x $ck_en_end
 vwire metal3 $ck_en_x 0.15 $ck_en_y
 pin ck_en metal3 [expr {$ck_en_x - 0.1}] 0 [expr {$ck_en_x + 0.1}] 0.2 7
