@@ -66,6 +66,11 @@ the ring with the power-down block at the far left.
   one n-well on `tune`, ringed by a substrate guard tied to vss.
 - The five ring taps fan out to the pulse generator's tap inverters over
   routes of equal length, with a detour where a tap's own offset is short.
+- Each tap inverter has its clock NAND just left of it, on `u` and the
+  `ck_en` row. The five are drawn alike, down to the output stub, so the taps
+  stay equally loaded. The first one's output is `ck`, and `ck` and `ck_en`
+  run straight down to pins on the core's bottom edge, left of the ring, where
+  the prescaler will sit.
 - Each leaf keeps its own vdd, brought out as a pin of the core, and every
   vss rail reaches one spine on the left.
 
@@ -119,7 +124,9 @@ and separates the tone's own gain from the image, as the model gives it.
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The core has a vdd pin for each block (`vdd_pd`, `vdd_ring`, `vdd_pulses`,
-`vdd_drivers`), which the top level ties together.
+`vdd_drivers`), which the top level ties together. It also has the clock
+tap's `ck_en` (input, high to let `ck` run) and `ck` (output, following tap 1),
+which `npath_filter` holds low and leaves open.
 
 ## Results
 
