@@ -336,3 +336,50 @@ as caught (``signoff run signoff/npath.toml``, faults). The search now runs
 to half of fc on each side, and a band that still cannot be found leaves the
 other figures printed, with the reason on stderr. The fault now turns the
 rejection from met to missed at every corner (3.0 to 7.1 dB).
+
+Tune DAC start slower than 5 ns
+-------------------------------
+
+The tune DAC's tree of 126 PMOS switches puts roughly 1 pF of junction and
+overlap capacitance on the resistor string, and at the start every node of it
+falls from vdd through the string, whose Thevenin resistance is about
+1.3 kohm at code 32 for 0.19 mW. The output resistance of the tree into the
+ring's 0.3 pF adds to that, so widening the switches trades one term for the
+other. Hand-run decks of the DAC schematic with the ring schematic stopped and
+a 0.1 pF route gave these start times, from en rising at code 32 until tune
+stays within half a step:
+
+=========================== ========== ======= =======
+Switch widths, code0 to 5   String     tt      ss_hot
+=========================== ========== ======= =======
+6, 8, 12, 16, 24, 32 um     7.8 kohm   11.7 ns 13.5 ns
+3, 4, 6, 8, 12, 16 um       7.8 kohm   9.5 ns  12.5 ns
+2, 2, 3, 4, 6, 8 um         7.4 kohm   10.6 ns 14.6 ns
+3, 3, 4, 4, 6, 8 um         7.4 kohm   9.5 ns  13.1 ns
+4 um at every level         7.4 kohm   9.4 ns  12.9 ns
+1, 1.5, 2, 3, 4, 6 um       6.9 kohm   13.2 ns
+3, 4, 6, 8, 12, 16 um       3.9 kohm   7.0 ns
+4, 6, 8, 12, 16, 24 um      2.6 kohm   5.8 ns
+=========================== ========== ======= =======
+
+No sizing reaches 5 ns within the 0.2 mW string budget, and even 0.54 mW of
+string gives 5.8 ns, because the tree's resistance then dominates. The DAC
+keeps 3, 3, 4, 4, 6 and 8 um. With the extracted ring running, the tunedac
+bench gives 9.25 ns at tt, 12.75 ns at ss_cold, 12.5 ns at ss_hot, 6.75 ns at
+ff_cold and 7.0 ns at ff_hot (``signoff sim signoff/npath.toml tunedac``).
+
+Tune DAC staircase not settled at 1.5 ns a code
+-----------------------------------------------
+
+At low codes the PMOS switches have little overdrive, and the DAC's output
+resistance at code 0 is about 16 kohm at tt (0.3 and 1 uA forced into tune in
+an operating-point deck of the schematic). Each code step then settles with a
+time constant of several nanoseconds. In the tunedac bench the steps after a
+change of code0 alone come out small and those after a carry large, because a
+carry connects tune to a node that still holds a higher tap. At tt the steps
+ran from 1.45 to 17.2 mV at 1.5 ns a code, and from 1.55 to 15.8 mV at 6 ns a
+code, while the operating-point deck gives 8.56 mV for every step from code 0
+to 3. The smallest step came out at -2.17 mV at ss_hot and -3.58 mV at
+ff_cold, so the bench reports non-monotonic steps that the operating point
+does not show. A staircase that settles to a tenth of a step at every code
+would need 15 ns or more a code, about ten times the bench's CPU time.
