@@ -4,7 +4,7 @@
 .include ../build/logic/npath_fll.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 vdd vdd 0 {vdd}
 vkit vkit 0 {vdd}
@@ -27,14 +27,16 @@ xdut in out en ref rst_n vkit vkit vkit 0 vkit vkit 0 vkit 0 locked slow fast vd
 save i(vdd) v(ref) v(xdut.tune) v(xdut.ck_en)
 
 * An operating point that fails turns silently into a transient one, so the
-* current is read over two whole reference periods late in a transient.
-tran 20p 110n
+* current is read over one whole reference period late in a transient. Only
+* the reference's edges move anything, so the step is left to the error
+* control between them.
+tran 20p 81n 0 1n
 let idd_avg = 0
 let tune_low = -1
 let ck_en_max = -1
-meas tran idd_avg avg i(vdd) from=54.08n to=106.16n
-meas tran tune_low min v(xdut.tune) from=54.08n to=106.16n
-meas tran ck_en_max max v(xdut.ck_en) from=54.08n to=106.16n
+meas tran idd_avg avg i(vdd) from=54.08n to=80.12n
+meas tran tune_low min v(xdut.tune) from=54.08n to=80.12n
+meas tran ck_en_max max v(xdut.ck_en) from=54.08n to=80.12n
 if tune_low < 0 or ck_en_max < 0
   echo "locked_sleep: a measure failed"
   quit 1

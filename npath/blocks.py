@@ -94,7 +94,7 @@ def write_deck(bench, folder, header, netlist, params=None, name=None, loads=Non
         body, count = re.subn(rf"^\.param {key}=\S+$", f".param {key}={value}", body, flags=re.M)
         if count != 1:
             raise MeasurementError(f"{bench}.sp: no '.param {key}=' line to set")
-    body = body.replace(".include ../", f".include {ROOT}/")
+    body = body.replace(".include ../", f".include {ROOT}/").replace("$ROOT/", f"{ROOT}/")
     if "xdut.x1_a" in body and not extracted_bank(netlist):
         body = re.sub(r"xdut\.x(\d)_", r"xdut.x\1.", body)
     wires = ""
