@@ -17,7 +17,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_WORK := $(abspath build/logic/orfs)
 LOGIC_RESULTS := $(LOGIC_WORK)/results/ihp-sg13g2/npath_fll/base
 
-.PHONY: all netlist layout logic sim test power plots bandwidth sweep output-node datasheet crossings reach locked-loop clean
+.PHONY: all netlist layout logic sim test power plots bandwidth sweep output-node model-mismatch datasheet crossings reach locked-loop clean
 
 all: netlist
 
@@ -114,11 +114,19 @@ sweep: netlist layout
 output-node: netlist layout
 	signoff sim signoff/npath.toml output_node --corner $(CORNER) --samples 0 --out build/signoff/output_node_$(CORNER)
 
+# The model bench at tt on ten fixed-seed mismatch samples of the block runs,
+# two at a time, and the record of their figures for the datasheet (outside
+# CI, about 17 CPU minutes)
+model-mismatch: netlist layout
+	signoff sim mismatch/npath_mismatch.toml model --corner tt --samples 10 -j 2 \
+	  --out build/signoff/model_mismatch
+	$(PYTHON) -m npath.mismatch build/signoff/model_mismatch/spec/model --out build/model_mismatch.json
+
 # The datasheet and its plots: the sign-off run, the runs outside CI at tt,
 # then the generator, which fails if any run it reads is missing
 datasheet: netlist layout
 	signoff run signoff/npath.toml
-	$(MAKE) sweep bandwidth power output-node plots CORNER=tt
+	$(MAKE) sweep bandwidth power output-node model-mismatch plots CORNER=tt
 	$(PYTHON) -m npath.datasheet --root . --out doc
 
 # Each leaf's block bench at the crossings of the corners (outside CI)

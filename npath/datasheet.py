@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from npath import model
+from npath import mismatch, model
 from npath.measure import MeasurementError
 from npath.model_bench import terms_from_record
 
@@ -25,6 +25,7 @@ RUNS = {
     "bandwidth": ("build/signoff/bandwidth_tt/spec/bandwidth/tt", "make bandwidth CORNER=tt"),
     "power": ("build/signoff/power_tt/spec/power/tt", "make power CORNER=tt"),
     "output_node": ("build/signoff/output_node_tt/spec/output_node/tt", "make output-node CORNER=tt"),
+    "model_mismatch": ("build/model_mismatch.json", "make model-mismatch"),
 }
 
 
@@ -85,6 +86,62 @@ def corner_terms(main):
         except OSError:
             raise MeasurementError(f"{path}: no model terms; run {RUNS['main'][1]}") from None
     return terms
+
+
+def read_mismatch(path):
+    """The model's figures over its mismatch samples, as npath.mismatch wrote them."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except OSError:
+        raise MeasurementError(f"{path}: no mismatch record; run {RUNS['model_mismatch'][1]}") from None
+    except json.JSONDecodeError:
+        raise MeasurementError(f"{path}: not a mismatch record") from None
+    try:
+        count = len(record["samples"])
+        for name in mismatch.FIGURES:
+            entry = record["statistics"][name]
+            if not all(np.isfinite(entry[key]) for key in ("mean", "spread", "std", "worst")):
+                raise MeasurementError(f"{path}: {name} is not finite")
+            if not all(np.isfinite(sample[name]) for sample in record["samples"]):
+                raise MeasurementError(f"{path}: a sample's {name} is not finite")
+    except (KeyError, TypeError):
+        raise MeasurementError(f"{path}: not a mismatch record") from None
+    if count < 2:
+        raise MeasurementError(f"{path}: {count} samples")
+    return record
+
+
+def loss_samples(values, row="insertion_loss_mismatch"):
+    """The filter bench's loss in each mismatch sample at tt, from the sign-off run's values."""
+    samples = []
+    for value in values:
+        match = re.fullmatch(r"tt sample (\d+)", value["where"])
+        if value["row"] != row or not match:
+            continue
+        try:
+            samples.append({"sample": int(match.group(1)), "loss_db": float(value["value"])})
+        except ValueError:
+            raise MeasurementError(f"{row}: {value['where']} has no value") from None
+    if len(samples) < 2:
+        raise MeasurementError(f"{row}: {len(samples)} samples at tt; run {RUNS['main'][1]}")
+    return sorted(samples, key=lambda sample: sample["sample"])
+
+
+def mismatch_table(record, losses):
+    """Mean, spread, deviation and worst of the model's mismatch samples and of the transistors' loss."""
+    model_run = f"model bench, ``{RUNS['model_mismatch'][1]}``"
+    rows = [
+        ("model centre gain", record["statistics"]["gain_db"], record["samples"], model_run),
+        ("model rejection", record["statistics"]["reject_db"], record["samples"], model_run),
+        ("path mismatch, gain", record["statistics"]["budget_mismatch_gain_db"], record["samples"], model_run),
+        ("path mismatch, rejection", record["statistics"]["budget_mismatch_reject_db"], record["samples"], model_run),
+        ("insertion loss, extracted core", mismatch.statistics(losses, "loss_db", worst=max), losses,
+         f"filter bench, ``{RUNS['main'][1]}``"),
+    ]
+    lines = [[label, len(samples), f"{entry['mean']:+.3f}", f"{entry['spread']:.3f}", f"{entry['std']:.3f}",
+              f"{entry['worst']:+.3f}", run] for label, entry, samples, run in rows]
+    return table(["Figure (dB)", "Samples", "Mean", "Spread", "Std. dev.", "Worst", "Run"], lines)
 
 
 def read_sweep(path):
@@ -331,6 +388,8 @@ def write(root, out):
     node = need(printed_figures(root / RUNS["output_node"][0] / "command.log"),
                 ("drop_model_db", "drop_circuit_db", "drop_error_db"), "output-node run")
     pending = (root / "signoff" / "pending").read_text().strip().splitlines()
+    model_mismatch = read_mismatch(root / RUNS["model_mismatch"][0])
+    losses = loss_samples(values)
 
     out.mkdir(parents=True, exist_ok=True)
     plot_response(terms, sweep, out / "response.png")
@@ -561,6 +620,36 @@ def render(context):
     add("as fitted: the switches' soft turn-on and the pulses' edges shorten the time in which two")
     add("neighbouring switches conduct together, so a rectangular pulse of the same width, or a switch at")
     add("full conductance over its whole window, overlaps its neighbour more.")
+    add("")
+    add("Mismatch")
+    add("~~~~~~~~")
+    add("")
+    record = c["model_mismatch"]
+    add("The drawn layout has no mismatch, so the path-mismatch entry above is close to zero. The")
+    add(f"model bench runs again on {len(record['samples'])} fixed-seed mismatch samples of the block runs at tt")
+    add(f"(``{RUNS['model_mismatch'][1]}``), and each path and pulse of a sample is fitted on its own, so")
+    add("every sample gives the model a real path mismatch. The table gives the model's centre gain and")
+    add("rejection over those samples and the path-mismatch entry of each sample's error budget, next")
+    add("to the transistors' own mismatch run, the filter bench's insertion loss on the extracted core")
+    add(f"in {len(c['losses'])} samples at tt (``{RUNS['main'][1]}``). The spread is the largest sample less")
+    add("the smallest, and the standard deviation is taken over n - 1. The worst sample is the lowest")
+    add("gain, rejection or entry, and the highest loss.")
+    add("")
+    add(mismatch_table(record, c["losses"]))
+    add("")
+    largest = max(abs(sample[name]) for sample in record["samples"]
+                  for name in ("budget_mismatch_gain_db", "budget_mismatch_reject_db"))
+    add(f"The path-mismatch entry stays within {largest:.3f} dB in every sample, against a spread of")
+    add(f"{record['statistics']['gain_db']['spread']:.2f} dB in the model's centre gain over the same samples.")
+    add("The average path keeps the first path's switch laws, so a sample's entry also carries the")
+    add("first path's switch draw against those of the other four. Both runs draw sample n with seed n,")
+    add("but on different netlists, so sample n of the model is not the circuit of the filter bench's")
+    add("sample n. The model's samples are these:")
+    add("")
+    add(table(["Sample", "Gain (dB)", "Rejection (dB)", "Path mismatch, gain (dB)", "Path mismatch, rejection (dB)"],
+              [[sample["sample"], f"{sample['gain_db']:.3f}", f"{sample['reject_db']:.2f}",
+                f"{sample['budget_mismatch_gain_db']:+.3f}", f"{sample['budget_mismatch_reject_db']:+.3f}"]
+               for sample in record["samples"]]))
     add("")
     add("Noise")
     add("-----")

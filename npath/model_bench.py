@@ -147,6 +147,10 @@ def model_figures(folder, header, netlist, vdd, temp):
         print(f"model: bw_ghz and gd_variation_ps not measured: {error}", file=sys.stderr)
     figures.update(model.image(system))
 
+    _, budget = model.error_budget(terms)
+    figures["budget_mismatch_gain_db"] = budget["path mismatch"]["gain_db"]
+    figures["budget_mismatch_reject_db"] = budget["path mismatch"]["reject_db"]
+
     hold = float(np.mean([p.peak for p in terms.pulses]))
     run_deck(write_deck("model_noise", folder, header, netlist, {"hold": f"{hold:.4f}"}, loads=loads), ["noise.dat"])
     path_factor = fit_noise(folder, temp)

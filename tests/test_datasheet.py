@@ -3,6 +3,7 @@ import os
 # numpy's BLAS reads its thread count once, when loaded, and otherwise spins on every core
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
+import json
 import re
 
 import numpy as np
@@ -216,3 +217,61 @@ def test_uwb_pulse_peak(scale):
 
     # odd about 1 ns
     assert pulse == pytest.approx(-pulse[::-1], abs=1e-9)
+
+
+# Mismatch
+
+def mismatch_record(tmp_path):
+    from npath import mismatch
+    samples = [{"sample": n, "gain_db": -1.0 - 0.1 * n, "reject_db": 16.0 + n,
+                "budget_mismatch_gain_db": -0.01 * n, "budget_mismatch_reject_db": -0.1 * n} for n in (1, 2, 3)]
+    path = tmp_path / "model_mismatch.json"
+    path.write_text(json.dumps(mismatch.record(samples)))
+    return path
+
+
+LOSSES = [
+    value("insertion_loss", "tt", "1.2"),
+    value("insertion_loss_mismatch", "tt sample 2", "1.5"),
+    value("insertion_loss_mismatch", "tt sample 1", "2.5"),
+    value("insertion_loss_mismatch", "tt sample 3", "1.0"),
+    value("ring_startup_mismatch", "tt sample 1", "0.53"),
+]
+
+
+def test_mismatch_table(tmp_path):
+    record = datasheet.read_mismatch(mismatch_record(tmp_path))
+    losses = datasheet.loss_samples(LOSSES)
+    assert [sample["sample"] for sample in losses] == [1, 2, 3]
+    found = {line["Figure (dB)"]: line for line in parse_table(datasheet.mismatch_table(record, losses))}
+
+    gain = found["model centre gain"]
+    assert (gain["Samples"], gain["Mean"], gain["Spread"], gain["Std. dev."], gain["Worst"]) == \
+        ("3", "-1.200", "0.200", "0.100", "-1.300")
+    assert gain["Run"] == "model bench, ``make model-mismatch``"
+    assert found["path mismatch, rejection"]["Worst"] == "-0.300"
+
+    # the loss's worst is its highest sample
+    loss = found["insertion loss, extracted core"]
+    assert (loss["Mean"], loss["Spread"], loss["Worst"]) == ("+1.667", "1.500", "+2.500")
+    assert loss["Run"] == "filter bench, ``signoff run signoff/npath.toml``"
+
+
+def test_mismatch_record_missing(tmp_path):
+    with pytest.raises(MeasurementError, match="no mismatch record; run make model-mismatch"):
+        datasheet.read_mismatch(tmp_path / "model_mismatch.json")
+
+
+@pytest.mark.parametrize("text", ["{", '{"samples": []}', '{"samples": [1, 2], "statistics": {}}'])
+def test_mismatch_record_garbled(tmp_path, text):
+    path = tmp_path / "model_mismatch.json"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match="not a mismatch record"):
+        datasheet.read_mismatch(path)
+
+
+def test_loss_samples_missing_or_empty():
+    with pytest.raises(MeasurementError, match="0 samples at tt; run signoff run"):
+        datasheet.loss_samples(LOSSES[:1])
+    with pytest.raises(MeasurementError, match="tt sample 1 has no value"):
+        datasheet.loss_samples(LOSSES + [value("insertion_loss_mismatch", "tt sample 1", "")])

@@ -263,6 +263,10 @@ the power by block, `make output-node` compares the centre gain at 100 fF and
 10 fF of load on the transistors and in the model, and `make crossings` runs
 each leaf's block bench at the crossings of the corners
 (`crossings/npath_crossings.toml`). All of these take `CORNER=...`.
+`make model-mismatch` runs the model bench at tt on ten fixed-seed mismatch
+samples of the block runs (`mismatch/npath_mismatch.toml`, two samples at a
+time) and writes their figures to `build/model_mismatch.json`
+(`python3 -m npath.mismatch`).
 
 `make datasheet` runs `signoff run signoff/npath.toml`, then the runs above
 at tt, and writes `doc/datasheet.rst` with its plots from their records
@@ -279,11 +283,16 @@ tune pin from a reference.
 
 On one ngspice thread at tt, the filter bench on the extracted core (a 5 ns
 run and two 14 ns runs) takes 128 s, so a 25 ns transient takes about 97 s.
-The model bench takes about a minute a corner (the bank's sweeps and ac
-runs, three 4 ns runs of the clock path and one `.noise` run), and the
-agreement bench about three minutes (the model bench's bank and clock runs, then a 4.5 ns
-and three 8.5 ns runs of the whole core). These are wall times of the runs
-in the clean-clone CI below, eight at a time on eight cores.
+The model bench takes about a minute a corner for the filter model (the
+bank's sweeps and ac runs, three 4 ns runs of the clock path and one
+`.noise` run), and the agreement bench about three minutes (the model bench's
+bank and clock runs, then a 4.5 ns and three 8.5 ns runs of the whole core).
+These are wall times of the runs in the clean-clone CI below, eight at a
+time on eight cores. The tune DAC's levels into the running ring, which the
+model bench runs for the loop model, add about a minute: the whole model
+bench took 121 s on one thread at tt (`signoff sim signoff/npath.toml model
+--corner tt --samples 0`), and each of the ten samples of
+`make model-mismatch` about as long.
 
 The whole CI (`bash .ci/run` on a clean clone with an empty HOME, with every
 configuration, the ten mismatch samples and the three planted faults) took
