@@ -76,10 +76,10 @@ build/logic/npath_fll_cosim.vvp: benches/npath_fll_cosim.v build/logic/npath_fll
 	iverilog -g2012 -s npath_fll_cosim -o $@ $^ $(STDCELLS)/verilog/sg13g2_stdcell.v \
 	  $(STDCELLS)/verilog/sg13g2_udp.v > build/logic/cosim.log 2>&1 || { cat build/logic/cosim.log; exit 1; }
 
-sim: netlist layout
+sim: netlist layout logic
 	signoff sim signoff/npath.toml $(BENCH) --corner $(CORNER)
 
-test: netlist layout
+test: netlist layout logic
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	signoff run signoff/npath.toml
 
@@ -124,7 +124,7 @@ model-mismatch: netlist layout
 
 # The datasheet and its plots: the sign-off run, the runs outside CI at tt,
 # then the generator, which fails if any run it reads is missing
-datasheet: netlist layout
+datasheet: netlist layout logic
 	signoff run signoff/npath.toml
 	$(MAKE) sweep bandwidth power output-node model-mismatch plots CORNER=tt
 	$(PYTHON) -m npath.datasheet --root . --out doc
