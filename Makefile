@@ -2,10 +2,11 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := npath_bank npath_ring npath_pulses npath_drivers npath_powerdown
+LEAVES := npath_bank npath_ring npath_pulses npath_drivers npath_powerdown npath_prescaler
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := $(LEAVES) npath_core
+DRAWN := npath_bank npath_ring npath_pulses npath_drivers npath_powerdown
+CELLS := $(DRAWN) npath_core
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 BENCH ?= filter
 CORNER ?= tt
@@ -19,7 +20,7 @@ netlist: $(NETLISTS) build/netlist/npath_core.spice
 
 # The core's schematic for LVS and simulation: its own connectivity and the
 # leaves below it.
-build/netlist/npath_core.spice: spice/npath_core.spice $(NETLISTS)
+build/netlist/npath_core.spice: spice/npath_core.spice $(DRAWN:%=build/netlist/%.spice)
 	cat $^ > $@
 
 # xschem finds the child symbols from the folder it runs in. The undo setting

@@ -336,3 +336,60 @@ as caught (``signoff run signoff/npath.toml``, faults). The search now runs
 to half of fc on each side, and a band that still cannot be found leaves the
 other figures printed, with the reason on stderr. The fault now turns the
 rejection from met to missed at every corner (3.0 to 7.1 dB).
+
+Prescaler bench too slow for CI
+-------------------------------
+
+The prescaler bench must count at least 1024 ring cycles at each corner.
+The first deck ran the ring, the pulse generator with the drivers and the
+bank's switch gates, and the prescaler at reltol=1e-4 with gear steps, and
+took 45 CPU seconds for 20 ns at ff_cold (``signoff sim signoff/npath.toml
+prescaler --corner ff_cold --schematic --samples 0``, schematic), which
+puts a count at about 7 CPU minutes. Nearly all of the time is spent
+evaluating the transistor models, about 0.7 ms an iteration for some 170
+devices, of which the ring and the pulse generator take about 60%. Each
+attempt below is a hand run of the same bench on the schematic, outside
+the repository:
+
+1. MIM loads for the drivers and the bank saved 10% (41 s for 20 ns).
+2. reltol=1e-3 with the usual step control took 111 to 128 s a corner for
+   the whole count, because about 30% of the time points were rejected,
+   and the ring ran 1.5% slow.
+3. A fixed time line long enough for ss_hot (2.4 GHz) simulates 2.4 times
+   the needed cycles at ff_cold.
+4. trtol=10 with a looser vntol and abstol took 86 s at ff_cold, with the
+   ring 2.8% slow (5.51 against 5.66 GHz at reltol=1e-4).
+
+The bench now measures the ring period and the idle current in a short
+first run, then counts in a second run with fixed steps of a 20th of the
+ring period, which rejects no time point, and pauses every 5 ns to end as
+soon as 67 ckdiv rises are in. It takes 68 to 71 CPU seconds a corner, with
+the ring about 1.5% slower than at reltol=1e-4.
+
+Prescaler first-stage keeper
+----------------------------
+
+The first stage is a TSPC divider on the inverted clock, whose output qn
+floats while that clock is low, that is while ``ck`` is held high. The
+first keeper was a clocked inverter of 0.3 um devices driven by the output
+inverter o1. At tt qn had only reached 0.9 V when the clock fell and the
+keeper turned on with o1 still high, so the keeper pulled against the
+output stage and qn stalled near 0.92 V before the precharge turned the
+output stage off (scratch run on the schematic at tt, 3.74 GHz). The
+division held, but the keeper fought every rising edge of qn. The keeper is now a weak inverter
+of 0.15 um by 0.5 um devices, about ten times weaker than the output
+stage, which still holds qn against leakage (0.05 uA of idle current at
+ff_hot).
+
+Prescaler first stage sized for the wire
+----------------------------------------
+
+With 1 to 1.5 um devices in the first stage the prescaler drew 197 uW at
+tt (3.74 GHz, ring at 0.7 V tune). At 0.5 to 0.8 um it draws 160 uW and
+still divides at ff_cold with four times the estimated wire on every
+first-stage node (0.5 fF on each internal node and 1 fF on the clock
+outputs). A further step to 0.3 to 0.6 um saved another 12% at ff_cold,
+but stopped dividing at ff_cold with three times the wire, so it was not
+kept. Each figure is a scratch run of the ring, the pulse generator and a
+copy of the prescaler over two ckdiv periods at reltol=1e-4, outside the
+repository.
