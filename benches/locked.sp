@@ -13,7 +13,11 @@
 .param polarity=1
 .param fc=3.5e9
 .param offset=1.5e9
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 xtrtol=7
+
+* ngspice cuts trtol from 7 to 1 wherever an XSPICE model is present, which
+* doubled the time points here; xtrtol=7 gives the error control of the
+* filter bench.
 
 * Every run steps by at most 4 ps, as in the filter bench.
 

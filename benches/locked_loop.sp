@@ -3,7 +3,11 @@
 .include ../spice/npath_locked.spice
 .include ../benches/npath_fll_cosim.spice
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 xtrtol=7
+
+* ngspice cuts trtol from 7 to 1 wherever an XSPICE model is present, which
+* doubled the time points here; xtrtol=7 gives the error control of the
+* filter bench.
 
 * The RTL runs in Icarus, with windows short enough for a few code updates
 * in a transient of the whole circuit, and logs every window it reads.
