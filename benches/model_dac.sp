@@ -1,26 +1,25 @@
-* model dac: the tune DAC's level at every code, into the running ring
+* model dac: the tune DAC's level at every code, into the stopped ring
 
-.option method=gear reltol=1e-3
-.param step=1.5n lead=1n edge=50p
+.option method=gear
 
 vdac vdac 0 {vdd}
 vring vring 0 {vdd}
 vload vload 0 {vdd}
 vkit vkit 0 {vdd}
 
-* codes count up from 0, one a step, and 63 holds after the last pulse
-vc0 c0p 0 pulse(0 {vdd} {lead + step} {edge} {edge} {step - edge} {2*step} 32)
-vc1 c1p 0 pulse(0 {vdd} {lead + 2*step} {edge} {edge} {2*step - edge} {4*step} 16)
-vc2 c2p 0 pulse(0 {vdd} {lead + 4*step} {edge} {edge} {4*step - edge} {8*step} 8)
-vc3 c3p 0 pulse(0 {vdd} {lead + 8*step} {edge} {edge} {8*step - edge} {16*step} 4)
-vc4 c4p 0 pulse(0 {vdd} {lead + 16*step} {edge} {edge} {16*step - edge} {32*step} 2)
-vh0 c0in c0p pwl(0 0 {lead + 64*step} 0 {lead + 64*step + edge} {vdd})
-vh1 c1in c1p pwl(0 0 {lead + 64*step} 0 {lead + 64*step + edge} {vdd})
-vh2 c2in c2p pwl(0 0 {lead + 64*step} 0 {lead + 64*step + edge} {vdd})
-vh3 c3in c3p pwl(0 0 {lead + 64*step} 0 {lead + 64*step + edge} {vdd})
-vh4 c4in c4p pwl(0 0 {lead + 64*step} 0 {lead + 64*step + edge} {vdd})
-vc5 c5in 0 pwl(0 0 {lead + 32*step} 0 {lead + 32*step + edge} {vdd})
-vring_en ringin 0 pwl(0 0 0.2n 0 {0.2n + edge} {vdd})
+* code bits from one code source, which the dc sweep steps from 0 to 63
+vcode code 0 0
+bc0 c0in 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bc1 c1in 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bc2 c2in 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bc3 c3in 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bc4 c4in 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bc5 c5in 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+
+* The ring is stopped, as in power-down, where its PMOS sources forward-bias
+* the well all the same. The running ring moves code 32 by under a
+* millivolt against this (the tunedac bench's run_shift_mv).
+vring_en ringin 0 0
 
 xb0 code0 c0in vkit 0 sg13g2_buf_2
 xb1 code1 c1in vkit 0 sg13g2_buf_2
@@ -30,7 +29,7 @@ xb4 code4 c4in vkit 0 sg13g2_buf_2
 xb5 code5 c5in vkit 0 sg13g2_buf_2
 xbring en_ring ringin vkit 0 sg13g2_buf_2
 
-* en is held high, so the string runs from the operating point
+* en is held high, so the string runs
 xdut code0 code1 code2 code3 code4 code5 vkit tune vdac 0 npath_tunedac
 xring en_ring tune t1 t2 t3 t4 t5 vring 0 npath_ring
 xroute tune 0 cap_cmim w=5.8u l=5.8u
@@ -56,36 +55,19 @@ xcu5 u5 0 cap_cmim w=4.5u l=4.5u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+option reltol=1e-5 vntol=1e-7
 save v(tune)
-let step = 1.5e-9
-let lead = 1e-9
-let finish = lead + 64 * step + 3e-9
-tran 10p $&finish
-
-* each code over the last half of its step, code 63 over its last 3 ns
-let levels = vector(64)
-let k = 0
-while k < 64
-  let window_end = lead + (k + 1) * step
-  let window_start = window_end - step / 2
-  if k = 63
-    let window_end = finish
-    let window_start = finish - 3e-9
-  end
-  let level = -1
-  meas tran level avg v(tune) from=$&window_start to=$&window_end
-  if level < 0
-    echo "model dac: no level for code $&k"
-    quit 1
-  end
-  let levels[k] = level
-  let k = k + 1
+dc vcode 0 63 1
+if length(v(tune)) <> 64
+  echo "model dac: the code sweep does not hold 64 codes"
+  quit 1
 end
+let levels = v(tune)
 
 setplot new
 let code = vector(64)
 let level = vector(64)
-let level = tran1.levels
+let level = dc1.levels
 setscale code
 wrdata dac_levels.dat level
 .endc

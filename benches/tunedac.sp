@@ -1,18 +1,12 @@
-* tunedac: every code into the running ring's tune pin, then the start from en low at code 32
+* tunedac: every code's level into the stopped ring's tune pin, then the start from en low at code 32 into the running ring
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Loose reltol: the code levels move by under 0.1 mV against 1e-4 and the
-* run takes a quarter of the time, since the ring sets every time step.
 .option method=gear reltol=1e-3
 
-* Timing: code 0 from the operating point until lead + step, then one code
-* a step, code 63 held for hold more, en low for off at code 32, and the
-* start watched for wait. The control block repeats these numbers.
-.param step=1.5n lead=1n hold=4n off=3n wait=20n edge=50p
-.param stair={lead + 64*step}
-.param stop={stair + hold}
-.param start={stop + off}
+* The start: en rises at start and the ring runs for wait. The control block
+* repeats these numbers.
+.param start=0.3n wait=20n edge=50p
 
 * supplies: the DAC, the ring, its load and the kit cells apart
 vdac vdac 0 {vdd}
@@ -20,25 +14,22 @@ vring vring 0 {vdd}
 vload vload 0 {vdd}
 vkit vkit 0 {vdd}
 
-* Code bits: code0 to code4 count as pulse trains that end together at
-* stair, and a step added in series holds them high until stop, so code 63
-* settles before the start runs at code 32.
-vc0 c0p 0 pulse(0 {vdd} {lead + step} {edge} {edge} {step - edge} {2*step} 32)
-vc1 c1p 0 pulse(0 {vdd} {lead + 2*step} {edge} {edge} {2*step - edge} {4*step} 16)
-vc2 c2p 0 pulse(0 {vdd} {lead + 4*step} {edge} {edge} {4*step - edge} {8*step} 8)
-vc3 c3p 0 pulse(0 {vdd} {lead + 8*step} {edge} {edge} {8*step - edge} {16*step} 4)
-vc4 c4p 0 pulse(0 {vdd} {lead + 16*step} {edge} {edge} {16*step - edge} {32*step} 2)
-vh0 c0in c0p pwl(0 0 {stair} 0 {stair + edge} {vdd} {stop} {vdd} {stop + edge} 0)
-vh1 c1in c1p pwl(0 0 {stair} 0 {stair + edge} {vdd} {stop} {vdd} {stop + edge} 0)
-vh2 c2in c2p pwl(0 0 {stair} 0 {stair + edge} {vdd} {stop} {vdd} {stop + edge} 0)
-vh3 c3in c3p pwl(0 0 {stair} 0 {stair + edge} {vdd} {stop} {vdd} {stop + edge} 0)
-vh4 c4in c4p pwl(0 0 {stair} 0 {stair + edge} {vdd} {stop} {vdd} {stop + edge} 0)
-vc5 c5in 0 pwl(0 0 {lead + 32*step} 0 {lead + 32*step + edge} {vdd})
+* Code bits from one code source, so that a dc sweep of it sets every code
+* in turn. The transient runs at its own value, code 32.
+vcode code 0 32
+bc0 c0in 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bc1 c1in 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bc2 c2in 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bc3 c3in 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bc4 c4in 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bc5 c5in 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
 
-* en high from the operating point, low from stop to start; the ring starts
-* at 0.2 ns and stops and starts with en, as in the locked filter
-ven enin 0 pwl(0 {vdd} {stop} {vdd} {stop + edge} 0 {start} 0 {start + edge} {vdd})
-vring_en ringin 0 pwl(0 0 0.2n 0 {0.2n + edge} {vdd} {stop} {vdd} {stop + edge} 0 {start} 0 {start + edge} {vdd})
+* The dc sweep takes the dc values: the string on and the ring stopped, as
+* in power-down, where its PMOS sources still forward-bias the well. The
+* transient starts from both low and raises them together, as the locked
+* filter does.
+ven enin 0 dc {vdd} pwl(0 0 {start} 0 {start + edge} {vdd})
+vring_en ringin 0 dc 0 pwl(0 0 {start} 0 {start + edge} {vdd})
 
 * drivers: kit buffers, as the loop logic's flops will be
 xb0 code0 c0in vkit 0 sg13g2_buf_2
@@ -77,46 +68,18 @@ xcu4 u4 0 cap_cmim w=4.5u l=4.5u
 xcu5 u5 0 cap_cmim w=4.5u l=4.5u
 
 .control
+set numdgt=10
 save v(tune) v(en) i(vdac)
-let step = 1.5e-9
-let lead = 1e-9
-let hold = 4e-9
-let off = 3e-9
-let wait = 20e-9
-let stair = lead + 64 * step
-let stop = stair + hold
-let start = stop + off
-let finish = start + wait
-tran 10p $&finish
 
-let vdd_v = @vdac[dc]
-let half = vdd_v / 2
-
-* Every measure is preset to -1, which a failed measure leaves in place,
-* and checked before use.
-
-* level of each code over the last half of its step, and code 63 over its
-* hold, as averages, because the ring's kickback leaves about 12 mV of ripple
-* on tune
-let levels = vector(64)
-let k = 0
-while k < 64
-  let window_end = lead + (k + 1) * step
-  let window_start = window_end - step / 2
-  if k = 63
-    let window_end = stop
-    let window_start = stair + step
-  end
-  let level = -1
-  meas tran level avg v(tune) from=$&window_start to=$&window_end
-  if level < 0
-    echo "tunedac: no level for code $&k"
-    quit 1
-  end
-  let levels[k] = level
-  let k = k + 1
+* Static levels, solved well past the default tolerance, since code 63 sits
+* within microvolts of vdd. A tighter vntol fails to converge at ss_cold.
+option reltol=1e-5 vntol=1e-7
+dc vcode 0 63 1
+if length(v(tune)) <> 64
+  echo "tunedac: the code sweep does not hold 64 codes"
+  quit 1
 end
-
+let levels = v(tune)
 let steps = vector(63)
 let k = 0
 while k < 63
@@ -128,24 +91,45 @@ let code32_v = levels[32]
 let code63_v = levels[63]
 let min_step_mv = 1e3 * vecmin(steps)
 let max_step_mv = 1e3 * vecmax(steps)
+let band = (code63_v - code0_v) / 63 / 2
+print code0_v code32_v code63_v min_step_mv max_step_mv
 
-* start: the final level over the last nanosecond, then 1 ns averages of
-* tune every 0.25 ns, and the end of the last one more than half a step
-* from the final level
+* Each analysis is a plot of its own, so the figures that the start needs
+* are carried over as variables.
+set code32 = $&code32_v
+set band = $&band
+
+* Start, at the deck's loose reltol, because the ring sets every time step
+* and the bands are millivolts wide.
+option reltol=1e-3 vntol=1e-6
+let finish = 0.3e-9 + 20e-9
+set finish = $&finish
+tran 10p $finish
+
+let vdd_v = @vdac[dc]
+let half = vdd_v / 2
+
+* Every measure is preset to -1, which a failed measure leaves in place,
+* and checked before use.
+
+* The final level is the average over the last nanosecond, as are the
+* averages of tune every 0.25 ns after en, because the ring's kickback
+* leaves about 12 mV of ripple on tune.
+let finish = $finish
 let final_from = finish - 1e-9
 let final = -1
 let idac = 1
 meas tran final avg v(tune) from=$&final_from to=$&finish
 meas tran idac avg i(vdac) from=$&final_from to=$&finish
 let en_rise = -1
-meas tran en_rise when v(en)=$&half rise=1 td=$&start
+meas tran en_rise when v(en)=$&half rise=1
 if final < 0 or idac > 0 or en_rise < 0
   echo "tunedac: no settled start"
   quit 1
 end
-let band = (code63_v - code0_v) / 63 / 2
-let settled = -1
 let bins = floor((finish - en_rise - 1e-9) / 0.25e-9)
+let ends = vector(bins)
+let errors = vector(bins)
 let k = 0
 while k < bins
   let bin_start = en_rise + k * 0.25e-9
@@ -156,19 +140,46 @@ while k < bins
     echo "tunedac: no average of tune at $&bin_start s"
     quit 1
   end
-  if abs(bin - final) > band
-    let settled = bin_end
-  end
+  let ends[k] = bin_end
+  let errors[k] = abs(bin - final)
   let k = k + 1
 end
-if settled < 0
-  echo "tunedac: tune never left its final band, so the start was not seen"
+
+* settled from the end of the last average outside each band
+let limits = vector(3)
+let limits[0] = $band
+let limits[1] = 10e-3
+let limits[2] = 100e-3
+let settled = vector(3)
+let j = 0
+while j < 3
+  let settled[j] = -1
+  let k = 0
+  while k < bins
+    if errors[k] > limits[j]
+      let settled[j] = ends[k]
+    end
+    let k = k + 1
+  end
+  if settled[j] < 0
+    echo "tunedac: tune never left its final band, so the start was not seen"
+    quit 1
+  end
+  let j = j + 1
+end
+if settled[0] > finish - 5e-9
+  echo "tunedac: tune settles too late to judge its final level"
   quit 1
 end
-let settle_ns = 1e9 * (settled - en_rise)
-let power_uw = -1e6 * idac * vdd_v
+let settle_ns = 1e9 * (settled[0] - en_rise)
+let settle_10mv_ns = 1e9 * (settled[1] - en_rise)
+let settle_100mv_ns = 1e9 * (settled[2] - en_rise)
 
-print code0_v code32_v code63_v min_step_mv max_step_mv settle_ns power_uw
+* the running ring's well current against the stopped one, at code 32
+let code32_run_v = final
+let run_shift_mv = 1e3 * (final - $code32)
+let power_uw = -1e6 * idac * vdd_v
+print settle_ns settle_10mv_ns settle_100mv_ns code32_run_v run_shift_mv power_uw
 .endc
 
 .end

@@ -383,3 +383,68 @@ to 3. The smallest step came out at -2.17 mV at ss_hot and -3.58 mV at
 ff_cold, so the bench reports non-monotonic steps that the operating point
 does not show. A staircase that settles to a tenth of a step at every code
 would need 15 ns or more a code, about ten times the bench's CPU time.
+
+Tune DAC start with a lower-resistance string
+---------------------------------------------
+
+Every unit of the string and of its bottom leg was widened from 4 to 5 um,
+and the enable NMOS from 10 to 12.5 um, so the string falls to 0.8 of its
+resistance and draws 242 uW at tt, inside the 0.25 mW budget. The levels
+did not move. The start, from en rising at code 32 until tune stays within
+half a step (``signoff sim signoff/npath.toml tunedac``, DAC schematic into
+the extracted ring), went from 9.25 to 8.5 ns at tt and from 12.75 to
+12.0 ns at ss_cold. The string's time constant is only part of the start.
+The six series switches of the binary tree, and the charge of its 62 inner
+nodes, which all fall from vdd with their taps, set the rest.
+
+Tune DAC start with a two-level switch matrix
+---------------------------------------------
+
+The binary tree was replaced by an 8 by 8 matrix. Each tap reaches one of
+eight row lines through a tap switch selected by code0 to code2, and each
+row line reaches tune through a row switch selected by code3 to code5. Two
+one-hot NAND3 decoders drive the gates. Tune then sees two series switches
+instead of six, and only eight inner nodes fall with the string. With 3 um
+tap switches, 8 um row switches and the 4 um string, the start took 5.0 ns
+at tt and 6.25 ns at ss_cold (same bench). Other sizings at ss_cold, with
+the 4 um string:
+
+===================================== ===========
+Tap and row switches                  ss_cold
+===================================== ===========
+3 um and 8 um                         6.25 ns
+3 um and 16 um                        6.75 ns
+2 um and 8 um                         7.0 ns
+4 um in two fingers and 8 um          5.75 ns
+4 um in two fingers and 6 um          5.75 ns
+6 um in two fingers and 8 um          6.25 ns
+===================================== ===========
+
+Tune DAC start with the matrix and the lower-resistance string
+--------------------------------------------------------------
+
+The matrix with 4 um tap switches in two fingers and 8 um row switches, on
+the 5 um string, is the design that we keep. Its start to half a step takes
+4.0 ns at tt, 5.25 ns at ss_cold, 5.0 ns at ss_hot and 3.5 ns at ff_cold and
+ff_hot, so it misses the 5 ns budget at ss_cold by one 0.25 ns bin of the
+measure. Tune is within 100 mV of its level after 1.5 ns at tt and at
+ss_cold, which is the figure that the filter's enable time rests on. The
+string draws 241 uW at tt. A lower string resistance would break the
+0.25 mW budget, and wider switches slowed the start in the sizing above.
+
+Tune DAC code 63 under vdd
+--------------------------
+
+Code 63 connects tune to vdd through the on switches, so its level can
+only come near vdd. In the first cut the tunedac bench read 1.199803 V at
+tt from a staircase that held code 63 for 2.5 ns, and the operating point
+of the same tree into the stopped ring gives 1.1999983 V, so the 0.2 mV was
+the unsettled staircase. With the matrix, the operating point gives
+1.1999993 V at tt (0.73 uV under vdd) and 1.319943 V at ff_hot. Without the
+ring on tune it gives 0.82 uV under vdd at tt, so the ring's wells do not
+set it. What is left is the subthreshold leakage of the seven off row
+switches and of the off tap switches on the selected row, drawn through the
+two on switches. Into the running ring, code 63 averages 1.200276 V at tt
+over 1 ns, because the ring's kickback pushes tune above vdd. The
+static level stays under 1.2 V whatever the switches, so the row stays
+missed by less than a microvolt at tt.
