@@ -56,9 +56,13 @@ let tone_v = @vtone[dc]
 let half = @vdd[dc] / 2
 
 * With no tone, the ring's frequency once the DAC has settled, input at rest;
-* with a tone, one run of the sign pair and the tune level over its fit
+* with a tone, one run of the sign pair and the tune level over its fit.
+* With d_cosim in the circuit a transient at ss could fail with "timestep
+* too small" on its very last point, so each run is stopped just past the
+* time it needs instead.
 if tone_v = 0
-  tran 4p 7n
+  stop when time > 7n
+  tran 4p 7.5n
   let ring_period = -1
   meas tran ring_period trig v(xdut.xcore.t1) val=$&half td=4n rise=1 targ v(xdut.xcore.t1) val=$&half td=4n rise=6
   if ring_period <= 0
@@ -68,7 +72,8 @@ if tone_v = 0
   let fc_hz = floor(5 / ring_period / 1e6) * 1e6
   echo "fc_hz $&fc_hz" > ring.txt
 else
-  tran 4p 14n
+  stop when time > 14n
+  tran 4p 14.5n
   let tune_v = -1
   meas tran tune_v avg v(xdut.tune) from=8n to=14n
   if tune_v <= 0

@@ -36,7 +36,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(xdut.tune)
-tran 4p 1.4u
+
+* stopped just past the end, as in the locked bench
+stop when time > 1.4u
+tran 4p 1.41u
 let tune_end = -1
 meas tran tune_end avg v(xdut.tune) from=1.35u to=1.4u
 print tune_end

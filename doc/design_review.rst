@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before the design started (DR1 to DR11), a second
 review of the plan added R1 and R2, a review of the revised plan added DR12
-to DR16, and the first circuit was read as netlists and waveforms (CR1 to
-CR6). Each finding is listed with the failing case, its severity, the fix or
-the reason for none, the test or run that covers it, and where it stands now.
+to DR16, the first circuit was read as netlists and waveforms (CR1 to CR6),
+and the plan of the frequency-locked loop was reviewed (FR1 to FR5). Each
+finding is listed with the failing case, its severity, the fix or the reason
+for none, the test or run that covers it, and where it stands now.
 
 Unless a row names another run, figures come from the whole core as drawn
 and extracted by Magic (the layout of ``npath_core``, with every leaf and the
@@ -251,6 +252,65 @@ extracted leaves.
      - gate_overlap; the README's design description
      - Open with DR6. The README describes the adjacent-tap pulse and the
        single-inverter drivers.
+   * - FR1
+     - In power-down with the reference still running, the reference
+       domain kept clocking about 31 flops, about 34 uA at ff_hot against
+       the 10 uA limit, which a sleep bench with the reference held would
+       not show.
+     - blocker
+     - Only a two-flop synchroniser of en and lock_en runs on the free
+       reference, ahead of a kit clock gate (sg13g2_lgcp_1) that stops the
+       rest of the reference domain while either is low. Budget 7 uA at
+       ff_hot for the locked filter with the reference running.
+     - locked_sleep bench at ff_hot, the logic's synthesised netlist at
+       transistor level (row locked_powerdown_current)
+     - Closed. @FR1@
+   * - FR2
+     - A dead band of +-3 counts, sized for one count and one supply, gave
+       0.43% of locked error at ss_hot with N = 57, and toggled between two
+       codes at ff_cold with N = 141.
+     - major
+     - Search windows of 256 reference cycles, tracking windows of 512, and
+       a band of +-(N/16 + 1) counts.
+     - the loop model at every corner, for the N in the middle of the
+       corner's range and for N = 91 (rows lock_error and
+       lock_error_channel1); the logic bench's cases with N of 57, 91 and
+       141
+     - Closed. @FR2@
+   * - FR3
+     - With en sampled on the reference every 26 ns, a 15 ns sleep is missed
+       42% of the time, and the windows that are kept read low, so the code
+       walks until the ring is about 0.5% fast.
+     - major
+     - Each window has a flop set as it opens and cleared asynchronously by
+       en or lock_en low, read through a synchroniser at the read. Tracking
+       needs en high for a whole window.
+     - the logic bench's case en_glitch_91 (en low for 15 ns in a search
+       window and in a tracking window) and lock_en_toggle_91
+     - Closed. Both windows are thrown away, the code holds over them, and
+       the loop locks at the same code as without the sleeps (fll_rtl,
+       failures 0).
+   * - FR4
+     - The prescaler deck on the whole core at five corners cost about 12 CPU
+       minutes, more than was left under 100.
+     - major
+     - The prescaler bench runs the ring and pulse generator leaves with the
+       clock-tap NANDs and the prescaler, not the whole core.
+     - CPU time of each new bench and of the whole CI in the README
+     - Closed. @FR4@
+   * - FR5
+     - No CI bench ran npath_locked, so a top level that wires the code to
+       the DAC in reverse bit order (reset's code 32 becomes code 1,
+       0.67 V) passed every bench, and nothing measured the enable time
+       with the DAC's start or FR1's sleep current.
+     - major
+     - Two CI benches on npath_locked, every analog block on transistors and
+       the logic as the kit's cells from its synthesised netlist: locked at
+       every corner and locked_sleep at ff_hot. The binding rows stay on
+       npath_filter at 0.95 V tune.
+     - locked and locked_sleep rows; the planted fault code_reversed.patch,
+       caught by locked_tune_code32
+     - Closed. @FR5@
 
 Crossings
 ---------

@@ -506,3 +506,39 @@ two on switches. Into the running ring, code 63 averages 1.200276 V at tt
 over 1 ns, because the ring's kickback pushes tune above vdd. The
 static level stays under 1.2 V whatever the switches, so the row stays
 missed by less than a microvolt at tt.
+
+Loop logic at transistor level in the locked bench
+--------------------------------------------------
+
+The first locked bench ran the loop logic's synthesised netlist (509 kit
+cells, about 4,500 transistors) at transistor level beside the core. A
+probe of the logic alone with a 2.5 GHz clock on ckdiv took 51 s for
+317 time points (0.16 s a point, 80 s more for the operating point), and
+0.074 s a point with the KLU solver, against about 4 ms a point for the whole
+extracted core. A 35 ns bench at every corner would have cost more than the
+whole CI, so the locked bench runs the same netlist of kit cells in Icarus
+through ngspice's d_cosim, with each output reaching the analog blocks
+through a kit buffer at transistor level. The locked sleep bench, where the
+core is off and only the reference's edges move anything, keeps the logic at
+transistor level, because its leakage and its clocking in power-down are
+what that bench measures: 57 CPU seconds at ff_hot with KLU.
+
+d_cosim after a reset
+---------------------
+
+In one ngspice run a second transient after ``reset`` hung with both threads
+of ngspice and Icarus waiting on each other, with no error. The locked bench
+was first a deck with the ring's frequency and the sign pair in one control
+block, as the filter bench is, and it hung in its second run at tt. It is
+now a command (``npath/locked.py``) that runs the three transients as three
+ngspice runs of one deck.
+
+XSPICE present halves the time step
+-----------------------------------
+
+With any XSPICE model in the circuit, even a lone adc_bridge with nothing on
+its output, the first 6 ns of the locked bench took 3,624 time points with
+1,007 rejected, against 1,638 and 82 with no XSPICE model, because ngspice
+then sets trtol to 1 in place of 7. With ``.option xtrtol=7`` the bench takes
+1,641 time points and half the CPU time (probe decks of the locked bench at
+tt, outside the repository), so the locked benches set it.

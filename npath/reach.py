@@ -51,7 +51,7 @@ def main():
     parser.add_argument("runs", type=Path, help="signoff's folder of the reach bench's runs")
     args = parser.parse_args()
     try:
-        logs = sorted(args.runs.glob("*/run.log"))
+        logs = sorted(args.runs.glob("*/command.log"))
         print(table([read_run(log) for log in logs]), end="")
     except (OSError, MeasurementError) as error:
         print(f"reach: {error}", file=sys.stderr)

@@ -336,8 +336,8 @@ def reach_log(folder, vdd, temp, flag, error):
     folder.mkdir()
     figures = {"vdd_v": vdd, "temp_c": temp, "law_code0_mhz": 3740, "law_code63_mhz": 3320,
                "fll91_code": 37, "fll91_flag": flag, "lock91_error_pct": error}
-    (folder / "run.log").write_text("ngspice noise\n" + "".join(f"{k} = {v}\n" for k, v in figures.items()))
-    return folder / "run.log"
+    (folder / "command.log").write_text("ngspice noise\n" + "".join(f"{k} = {v}\n" for k, v in figures.items()))
+    return folder / "command.log"
 
 
 def test_reach_table_sorts_and_names_the_flags(tmp_path):

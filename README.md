@@ -2,19 +2,34 @@
 
 akimbo-npath is a five-path switched-capacitor band-pass filter for the low
 band of an impulse-radio UWB receiver, on IHP SG13G2 with 1.2 V sg13_lv
-devices. The centre frequency is the frequency of an on-chip five-stage ring
-oscillator, about 3.5 GHz, and it is tuned through the n-well voltage of the
-ring's PMOS devices. There is no inductor, no external clock and no trim, and
-the filter passes signal within a few nanoseconds of enable, so the radio can
-sleep between pulses. The design follows the paper "Inductorless tunable SC
-5-path band-pass filter" (sections II and III).
+devices, and the same filter with a frequency-locked loop that puts its
+centre on a UWB channel. The centre frequency is the frequency of an on-chip
+five-stage ring oscillator, about 3.5 GHz, and it is tuned through the n-well
+voltage of the ring's PMOS devices. There is no inductor, no external clock
+and no trim, and the filter passes signal within a few nanoseconds of
+enable, so the radio can sleep between pulses. The design follows the paper
+"Inductorless tunable SC 5-path band-pass filter" (sections II and III).
+
+There are two top levels. `npath_filter` is the filter with its tune pin,
+and every row of the specification is stated and measured on it.
+`npath_locked` adds a 6-bit tune DAC on the tune pin, a prescaler on the
+ring and the loop logic, which counts the prescaled ring against a 38.4 MHz
+reference and sets the DAC so that the centre sits at N times 38.4 MHz. With
+N = 91 that is 3494.4 MHz, channel 1 of IEEE 802.15.4 HRP UWB.
 
 ```
- tune ───────────────────┐ (ring PMOS wells)
- en ──► powerdown ─en_ring──► ring ─t1..t5─► pulses ─q1..q5─► drivers ─p1..p5─┐
-            └─────sleep──────────────────────────┘                          │
- 50 Ω source ──► in ────────────────────────────────────────────────────► bank ──► out ─┤├ 100 fF
+ ref 38.4 MHz ───► npath_fll ──code[5:0]──► npath_tunedac ──tune──┐ (ring PMOS wells)
+ target[7:0] ────►  (logic)  ◄──ckdiv── npath_prescaler ◄──ck──┐   │
+ rst_n, lock_en ─►     │                                       │   │
+ locked, slow, fast ◄──┘ ck_en ───────────────────────────┐    │   │
+                                                          ▼    │   ▼
+ en ──► powerdown ─en_ring──► ring ─t1..t5─► pulses (clock tap) ─q1..q5─► drivers ─p1..p5─┐
+            └─────sleep─────────────────────────┘                                         │
+ 50 Ω source ──► in ────────────────────────────────────────────────────────────────► bank ──► out ─┤├ 100 fF
 ```
+
+`npath_filter` is the part below the loop, with `tune` as its pin; `npath_locked`
+is the whole drawing.
 
 ## How it works
 
@@ -45,6 +60,69 @@ neighbouring gates overlap. On the extracted core, and in the model fitted
 to the extracted leaves, the filter meets every binding row of the
 specification at every corner, but the project's own non-overlap row is open
 (`doc/failures.rst` gives the three attempts and the figures).
+
+## The frequency-locked loop
+
+Every channel centre of IEEE 802.15.4 HRP UWB is a whole multiple of
+38.4 MHz, so the loop counts the ring against a 38.4 MHz reference. A small
+NAND on each tap inverter of the pulse generator gates the ring onto `ck`
+while `ck_en` is high; only the first tap's NAND is used, and the other four
+are dummies, so every tap carries the same load. The prescaler
+(`npath_prescaler`) divides `ck` by 16 in four stages. The first is a
+true-single-phase divider clocked by the inverted `ck`, which stays low while
+`ck` is held, so only its output node floats and a weak keeper holds it; the
+other three are static master-slave stages. `ckdiv` is at most about
+350 MHz, at the fastest corner.
+
+The tune DAC (`npath_tunedac`) is ratiometric. A string of 63 unit rppd
+resistors from vdd over a bottom leg gives 64 taps from 0.55 vdd to vdd, about
+8.6 mV a step at 1.2 V, and a two-level switch matrix (eight taps to a row
+line, eight row lines to `tune`, PMOS switches with NAND3 decoders) picks
+one. While `en` is low the string carries no current and a PMOS holds `tune`
+at vdd, so the ring's wells are not forward-biased in power-down. A higher
+code is a higher tune and a slower ring.
+
+The loop logic (`rtl/npath_fll.sv`) works in the reference domain. Each
+window, it opens a gate for W reference cycles; a two-flop synchroniser
+passes the gate into the `ckdiv` domain, where a counter counts `ckdiv` edges
+while it is high. The count is read four reference cycles after the gate
+closes, when the counter has been still for many `ckdiv` cycles, so no
+changing multi-bit value crosses the domains. A ring exactly at N f_ref
+counts N W / 16.
+
+1. After reset the code is 32 (about 0.93 V of tune at 1.2 V) and `locked`,
+   `slow` and `fast` are low. With `lock_en` low the code holds, so a filter
+   that never locks runs near the specification's mid tune.
+2. With `en` and `lock_en` high, a binary search sets the six code bits from
+   the top in six windows of 256 reference cycles (a count of 16 N).
+3. The loop then tracks in windows of 512 cycles (a count of 32 N), one code
+   step a window while the count is outside a dead band of +-(N/16 + 1)
+   counts. `locked` rises after four windows in a row inside the band.
+4. At code 0 with the count still under the band, `slow` is set, and at
+   code 63 with it still over, `fast`: the target is outside the tuning
+   range. Each clears when the count comes back inside.
+5. A window during which `en` or `lock_en` fell, however briefly, is thrown
+   away. A flop set when the window opens is cleared asynchronously by `en`
+   or `lock_en` low and read through a synchroniser at the read, because
+   sampling `en` on the reference would miss a sleep shorter than 26 ns. So
+   tracking needs `en` high for a whole window.
+6. The reference domain is clock-gated by a kit clock gate (sg13g2_lgcp_1)
+   whenever `en` or `lock_en` is low, behind a two-flop synchroniser of the
+   two on the free reference, which are the only flops that a running
+   reference clocks in power-down.
+
+A lock from reset takes the six search windows and at least four tracking
+windows, about 95 us. A radio calibrates once after power-up; each wake-up
+then uses the held code at once, and the loop can track while the radio
+listens for a window or longer.
+
+The loop model (`npath/fll.py`) is the same algorithm on counts. The model
+bench gives it the ring's frequency at every code, from the tuning law of the
+clock path's block runs taken at the DAC's 64 levels into the ring's tune
+node, and it gives the locked frequency, its error, the flag and the lock
+time at each corner, for N = 91 and for the N in the middle of that corner's
+range. The count of each window carries its quantisation, and the locked
+error printed is the worst over four phases of the count.
 
 ## Layout
 
@@ -115,13 +193,24 @@ and separates the tone's own gain from the image, as the model gives it.
 
 ## Ports
 
-| Port | Direction | Description |
-|---|---|---|
-| in | input | RF input, from a 50 Ω source at 0 V DC |
-| out | output | filtered output into the next stage, 100 fF |
-| en | input | enable, high to run |
-| tune | input | ring PMOS n-well, 0.7 to 1.2 V, through 1 kΩ |
-| vdd, vss | supply | 1.08 to 1.32 V |
+| Port | Top | Direction | Description |
+|---|---|---|---|
+| in | both | input | RF input, from a 50 Ω source at 0 V DC |
+| out | both | output | filtered output into the next stage, 100 fF |
+| en | both | input | enable, high to run |
+| tune | npath_filter | input | ring PMOS n-well, 0.7 to 1.2 V, through 1 kΩ |
+| ref | npath_locked | input | reference clock, 38.4 MHz CMOS square wave |
+| rst_n | npath_locked | input | asynchronous reset of the loop logic, active low; the code returns to 32 |
+| lock_en | npath_locked | input | high: the loop measures and steers the code; low: the code holds |
+| target0 to target7 | npath_locked | input | N, static while the loop runs; the loop sets fc = N × 38.4 MHz |
+| locked | npath_locked | output | the last four windows fell inside the dead band |
+| slow, fast | npath_locked | output | the code is at 0 (63) and the ring is still too slow (fast): N is outside the tuning range |
+| vdd, vss | both | supply | 1.08 to 1.32 V |
+
+`locked`, `slow` and `fast` change only at the end of a window (about
+6.9 us while searching and 13.5 us while tracking) and hold while `en` or
+`lock_en` is low. The logic's port for the reference is named `ref_clk`,
+because `ref` is a keyword of SystemVerilog.
 
 The core has a vdd pin for each block (`vdd_pd`, `vdd_ring`, `vdd_pulses`,
 `vdd_drivers`), which the top level ties together. It also has the clock
