@@ -6,11 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
+from dataclasses import replace
 
 from npath import fll
 from npath.blocks import ROOT, run_deck, signoff_environment, write_deck
-from npath.measure import MeasurementError
+from npath.measure import MeasurementError, read_wrdata
 from npath.model_bench import CLOCK_RECORDS, corner_value, loop_law
 from npath.blocks import wire_loads
 from npath.fit import TUNE_V, fit_clock
@@ -38,7 +38,9 @@ def compile_rtl(folder):
 
 
 def read_windows(path):
-    """(time_ns, valid, count, code after the read) of every window the RTL read."""
+    """(time_ns, valid, count, code) of every window the RTL read; the code is
+    the one that the window ran at, since the log is written at the read's
+    clock edge, before the code moves."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -63,41 +65,52 @@ def compare(windows, law):
     rows, code_misses, count_error = [], 0, 0
     for time_ns, valid, count, code in windows:
         predicted = fll.window_count(law[state.code], state.window, 0.5)
-        before = state.code
-        if valid:
-            state = fll.step(state, count, TARGET)
-            count_error = max(count_error, abs(count - predicted))
         code_misses += code != state.code
-        rows.append((time_ns, before, count, predicted, code, state.code))
-    return rows, code_misses, count_error
+        rows.append((time_ns, code, state.code, count, predicted))
+        if valid:
+            count_error = max(count_error, abs(count - predicted))
+            state = fll.step(replace(state, code=code), count, TARGET)
+    return rows, code_misses, count_error, state
+
+
+def law_from_records(folder, vdd):
+    """The ring's frequency at each code from the clock path's and the DAC's records in folder."""
+    _, tune_hz, _ = fit_clock(folder, vdd)
+    record = read_wrdata(Path(folder) / "dac_levels.dat", ["level"], scale="code")
+    return fll.ring_law(TUNE_V, tune_hz, record["level"])
 
 
 def main():
     try:
-        folder, header, netlist = signoff_environment()
-        vdd = corner_value("SIGNOFF_VDD")
-
-        # the model's law at this corner, from the block runs
-        run_deck(write_deck("model_clock", folder, header, netlist, loads=wire_loads(netlist)), CLOCK_RECORDS)
-        _, tune_hz, _ = fit_clock(folder, vdd)
-        _, law = loop_law(folder, header, netlist, TUNE_V, tune_hz)
-
-        compile_rtl(folder)
-        run_deck(write_deck("locked_loop", folder, header, netlist), ["loop_reads.txt"])
+        # --compare FOLDER VDD reads a finished run again
+        if sys.argv[1:2] == ["--compare"]:
+            folder, vdd = Path(sys.argv[2]), float(sys.argv[3])
+        else:
+            folder, header, netlist = signoff_environment()
+            vdd = corner_value("SIGNOFF_VDD")
+            run_deck(write_deck("model_clock", folder, header, netlist, loads=wire_loads(netlist)), CLOCK_RECORDS)
+            loop_law(folder, header, netlist, TUNE_V, fit_clock(folder, vdd)[1])
+            compile_rtl(folder)
+            run_deck(write_deck("locked_loop", folder, header, netlist), ["loop_reads.txt"])
+        law = law_from_records(folder, vdd)
         windows = read_windows(folder / "loop_reads.txt")
-        rows, code_misses, count_error = compare(windows, law)
-    except (MeasurementError, fll.LoopError) as error:
+        rows, code_misses, count_error, after = compare(windows, law)
+        alone = fll.lock(law, TARGET, 0.5, max_windows=len(rows),
+                         search_window=SEARCH_WINDOW, track_window=TRACK_WINDOW)
+    except (MeasurementError, fll.LoopError, IndexError, ValueError) as error:
         print(f"locked_loop: {error}", file=sys.stderr)
         return 1
 
-    print("locked_loop: time_us  code  count  model_count  code_after  model_code_after")
-    for time_ns, before, count, predicted, code, model_code in rows:
-        print(f"locked_loop: {time_ns / 1e3:7.3f}  {before:4d}  {count:5d}  {predicted:11d}  {code:10d}  {model_code:16d}")
+    # each window: the RTL's code, the model's code from the RTL's counts,
+    # the model's code on its own counts, the RTL's count and the model's
+    print("locked_loop: read_us  code  model  model_alone  count  model_count")
+    for (time_ns, code, model_code, count, predicted), window in zip(rows, alone.windows):
+        print(f"locked_loop: {time_ns / 1e3:7.3f}  {code:4d}  {model_code:5d}  {window.before.code:11d}  "
+              f"{count:5d}  {predicted:11d}")
     print(f"loop_windows = {len(rows)}")
     print(f"loop_code_misses = {code_misses}")
     print(f"loop_count_error = {count_error}")
-    print(f"loop_final_code = {rows[-1][4]}")
-    print(f"model_final_code = {fll.lock(law, TARGET, 0.5, search_window=SEARCH_WINDOW, track_window=TRACK_WINDOW).state.code}")
+    print(f"loop_code_after = {after.code}")
     return 0
 
 

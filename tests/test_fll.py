@@ -359,3 +359,31 @@ def test_reach_fails_on_missing_figures(tmp_path):
         reach.read_run(log)
     with pytest.raises(reach.MeasurementError, match="no reach runs"):
         reach.table([])
+
+
+# the closed loop on transistors, read against the model
+
+def test_locked_loop_reads_windows(tmp_path):
+    from npath import locked_loop
+    path = tmp_path / "loop_reads.txt"
+    path.write_text("read 418.720 1 46 32\nread 809.120 1 44 48\n")
+    assert locked_loop.read_windows(path) == [(418.72, True, 46, 32), (809.12, True, 44, 48)]
+    path.write_text("read 418.720 1 46\n")
+    with pytest.raises(locked_loop.MeasurementError, match="garbled"):
+        locked_loop.read_windows(path)
+    path.write_text("")
+    with pytest.raises(locked_loop.MeasurementError, match="no window"):
+        locked_loop.read_windows(path)
+
+
+def test_locked_loop_compare_follows_the_rtl_counts():
+    from npath import locked_loop
+    law = straight_law()
+    # 8-cycle search windows: a count over 45 keeps the bit on trial
+    windows = [(400.0, True, 46, 32), (800.0, True, 44, 48), (1200.0, True, 46, 40)]
+    rows, misses, count_error, after = locked_loop.compare(windows, law)
+    assert misses == 0 and after.code == 44
+    assert [row[2] for row in rows] == [32, 48, 40]
+    assert count_error == max(abs(c - fll.window_count(law[code], 8, 0.5)) for _, _, c, code in windows)
+    wrong = [(400.0, True, 46, 32), (800.0, True, 44, 16)]
+    assert locked_loop.compare(wrong, law)[1] == 1

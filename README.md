@@ -220,38 +220,47 @@ which `npath_filter` holds low and leaves open.
 ## Results
 
 Every figure below comes from the whole core as drawn and extracted by Magic,
-run by `signoff run signoff/npath.toml` on the configuration
-`signoff/npath.toml` at the five corners and ten tt mismatch samples, unless
-the row names another run. The mid tune is 0.95 V. Rows marked model come from
-the model bench of the same run, fitted at each corner to block simulations
-of the extracted leaves.
+run by `signoff run signoff/npath.toml` in a clean clone's `.ci/run`, at the
+five corners and ten tt mismatch samples, unless the row names another run.
+The mid tune is 0.95 V. Rows marked model come from the model bench of the
+same run, fitted at each corner to block simulations of the extracted leaves.
+signoff labels these rows "configured", because the DAC's and the
+prescaler's schematic netlists are in every run's cell file; the filter's
+benches instantiate only the extracted core and the kit's extracted buffer.
 
 | Figure | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
 | Centre frequency | 3.15 to 3.85 GHz at tt | 3.51 GHz | | tuning bench |
 | Tuning span, 0.7 to 1.2 V | at least 6% | 12.2% | 11.4% (ff_hot) | tuning bench |
 | Tune-pin current while running | reported | 0.11 uA | 4.4 uA out of the pin (ff_hot, 0.7 V tune) | tuning bench |
-| Insertion loss | at most 8 dB | 1.30 dB | 3.10 dB (ff_hot) | filter bench |
-| Insertion loss, 10 mismatch samples | at most 8 dB | 2.12 dB worst | | filter bench |
-| Rejection at fc ± 1.5 GHz, transistors | at least 10 dB | 16.4 dB | 11.5 dB (ss_hot) | filter bench |
-| Rejection, model | at least 10 dB | 16.3 dB | 12.3 dB (ss_hot) | model bench (model) |
-| Centre gain, model against transistors | within 1 dB | 0.24 dB | 0.42 dB (ff_hot) | agreement bench (model and extracted core) |
-| -3 dB band, model | reported | 0.41 GHz | 0.26 GHz (ss_cold) | model bench (model) |
-| Group-delay variation in the band, model | at most 80 ps at tt (stretch) | 406 ps, unmet | | model bench (model) |
-| Noise figure, estimate from .noise | at most 12 dB at tt (stretch) | 10.4 dB | 11.4 dB (ss_hot) | model bench (model) |
-| Output-node check, 100 fF against 10 fF | model within 0.3 dB of the transistors | 0.11 dB | | `make output-node` at tt |
-| Enable to 1 dB settling | at most 10 ns | 2.42 ns | 3.91 ns (ss_hot) | filter bench |
-| Ring start-up, full-swing pulse on all gates | at most 2 ns | 0.53 ns | 0.84 ns (ss_hot) | filter bench |
-| Ring start-up, 10 mismatch samples | at most 2 ns | 0.53 ns worst | | filter bench |
-| Supply power | at most 10 mW at tt | 8.01 mW | | filter bench |
-| Power-down VDD current | at most 10 uA at ff_hot | | 1.31 uA (ff_hot) | sleep bench |
+| Insertion loss | at most 8 dB | 1.38 dB | 3.06 dB (ff_hot) | filter bench |
+| Insertion loss, 10 mismatch samples | at most 8 dB | 1.89 dB worst | | filter bench |
+| Rejection at fc ± 1.5 GHz, transistors | at least 10 dB | 16.4 dB | 11.3 dB (ss_hot) | filter bench |
+| Rejection, model | at least 10 dB | 16.2 dB | 12.1 dB (ss_hot) | model bench (model) |
+| Centre gain, model against transistors | within 1 dB | 0.21 dB | 0.39 dB (ff_hot) | agreement bench (model and extracted core) |
+| -3 dB band, model | reported | 0.42 GHz | 0.27 GHz (ss_cold) | model bench (model) |
+| Group-delay variation in the band, model | at most 80 ps at tt (stretch) | 399 ps, unmet | | model bench (model) |
+| Noise figure, estimate from .noise | at most 12 dB at tt (stretch) | 10.4 dB | 11.3 dB (ss_hot) | model bench (model) |
+| Output-node check, 100 fF against 10 fF | model within 0.3 dB of the transistors | 0.11 dB | | `make output-node` at tt, before the clock tap |
+| Enable to 1 dB settling | at most 10 ns | 2.42 ns | 3.92 ns (ss_hot) | filter bench |
+| Ring start-up, full-swing pulse on all gates | at most 2 ns | 0.53 ns | 0.85 ns (ss_hot) | filter bench |
+| Ring start-up, 10 mismatch samples | at most 2 ns | 0.54 ns worst | | filter bench |
+| Supply power | at most 10 mW at tt | 8.08 mW | | filter bench |
+| Power-down VDD current | at most 10 uA at ff_hot | | 1.32 uA (ff_hot) | sleep bench |
 | Power-down tune-pin current | reported | | 0.02 uA out of the pin (ff_hot) | sleep bench |
-| Gate overlap above 0.25 V | none | 51 ps | 73 ps (ss_hot) | filter bench |
-| -3 dB band | 0.5 GHz budget | 0.43 GHz | | `make bandwidth` |
+| Gate overlap above 0.25 V | none | 52 ps | 75 ps (ss_hot) | filter bench |
+| -3 dB band | 0.5 GHz budget | 0.43 GHz | | `make bandwidth`, before the clock tap |
 
-Over the corners the ring runs from 2.17 GHz (ss_hot) to 5.42 GHz (ff_cold).
-The lowest switch-gate peak is 1.10 V at ss_hot, against 0.97 V for 0.9 vdd.
-The power at tt splits into ring 1.77 mW, pulse generator 5.12 mW, drivers
+The clock tap's five NANDs load each tap inverter by 0.9 fF more (extracted),
+which cost 0.1 dB of rejection at tt and 0.2 dB at ss_hot and about 0.07 mW,
+and left fc at tt within 0.01% of the core without them. The filter's tone
+benches now step by at most 4 ps, which against 1 ps moved fc by 0.3% and
+the centre gain by 0.05 dB at tt on the schematic, at half the CPU time.
+
+Over the corners the ring runs from 2.16 GHz (ss_hot) to 5.40 GHz (ff_cold)
+on the filter bench. The lowest switch-gate peak is 1.10 V at ss_hot, against
+0.97 V for 0.9 vdd, and the phase spacing error is 8.0 ps at tt. Before the
+clock tap, the power at tt split into ring 1.77 mW, pulse generator 5.12 mW, drivers
 1.11 mW and power-down under 0.01 mW (`make power`, the power bench at tt on
 the extracted core).
 
@@ -317,7 +326,9 @@ CI prints. The design review findings and where each stands are in
 
 ## Running it
 
-The project needs ngspice, xschem, Magic, the IHP SG13G2 kit under
+The project needs ngspice (with its d_cosim code model for Icarus), xschem,
+Magic, Icarus Verilog, Yosys, OpenROAD and the kit's stock OpenROAD flow
+(ORFS, at `$FLOW_HOME`, default `/opt/orfs/flow`), the IHP SG13G2 kit under
 `$PDK_ROOT` (default `/opt/pdk`) and the sign-off tool `signoff`, all of which
 come with this kind of machine. Only `SIGNOFF PASS` on the last line of
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -331,9 +342,9 @@ python3 -m pip install numpy matplotlib pytest klayout && make sim BENCH=filter 
 
 This draws and extracts the core, runs the filter bench at tt and its ten
 mismatch samples, and prints every figure and each row's verdict. It ends in
-`make: *** [Makefile:51: sim] Error 1`, because `signoff sim` exits non-zero
+`make: *** [Makefile:81: sim] Error 1`, because `signoff sim` exits non-zero
 while any row it runs is missed, and `gate_overlap` is missed at every corner
-(`row gate_overlap, missed: 50.7062 ps (at most 0) at tt` just above). The
+(`row gate_overlap, missed: 52.2802 ps (at most 0) at tt` just above). The
 other figures are still printed and valid. That row is listed in
 `signoff/pending` with its figure and reason.
 
@@ -363,10 +374,19 @@ at tt, and writes `doc/datasheet.rst` with its plots from their records
 datasheet and the PNGs in `doc/`, which `make datasheet` and `make plots`
 write.
 
-There is no synthesised logic in this circuit: the pulse generator, drivers
-and power-down are static gates at transistor level. So there is no
-OpenROAD flow yet. It comes with the frequency-locked loop that will set the
-tune pin from a reference.
+The loop logic is built by `make logic`: the stock flow's synthesis of
+`rtl/npath_fll.sv` to the kit's cells (`build/logic/npath_fll.v`), a SPICE
+netlist of those cells in the kit's pin order with the kit's cell netlists
+after it (`python3 -m npath.logic_netlist`, for the locked sleep bench), and
+an Icarus image of the same cells for d_cosim (for the locked bench). Its
+benches in `signoff run` are `fll_rtl` (the RTL in Icarus around the loop
+model, `python3 -m npath.fll_rtl`, cases in `tests/cases/fll/`) and
+`fll_flow` (`flow/fll_flow.sh`, the stock flow from RTL to GDS with both
+library corners, then the worst setup and hold slack at each with a 5%
+derate). No GDS is committed. Outside CI, `make reach` runs the clock path's
+and the DAC's block runs at tt over -40, 27 and 85 C and 1.14, 1.2 and
+1.26 V and prints the reach table, and `make locked-loop` runs the closed
+loop on transistors (below).
 
 ## CPU time
 
