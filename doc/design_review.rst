@@ -36,11 +36,11 @@ extracted leaves.
        resized on the transistors at the slow corner (C2 1.03 pF, R2
        230 ohm).
      - tuning bench at all five corners; filter bench at every corner
-     - Closed. The model gives 12.3 dB at ss_hot and 13.0 to 16.3 dB
+     - Closed. The model gives 12.1 dB at ss_hot and 12.8 to 16.2 dB
        elsewhere (model.reject_db, every corner met). On the extracted
-       transistors the worse side is 11.5 dB at ss_hot, where the ring runs
-       at 2.17 GHz (under the 2.6 GHz budget), and 12.3 to 16.4 dB
-       elsewhere, so the model reads 0.3 to 0.8 dB high.
+       transistors the worse side is 11.3 dB at ss_hot, where the ring runs
+       at 2.16 GHz (under the 2.6 GHz budget), and 12.1 to 16.4 dB
+       elsewhere, so the model reads 0.1 to 0.8 dB high.
    * - DR2
      - A path is sampled once a period, so continuous-time poles overstate
        the rejection.
@@ -63,8 +63,8 @@ extracted leaves.
      - Closed. The model carries the output node as a state. With the load
        cut from about 100 fF to 10 fF (146 fF to 56 fF at the node) the
        centre gain rises by 2.06 dB on the extracted core and by 2.17 dB in
-       the model at tt, 0.11 dB apart. agreement.delta_db is 0.13 to
-       0.42 dB over the five corners.
+       the model at tt, 0.11 dB apart (before the clock tap).
+       agreement.delta_db is 0.12 to 0.39 dB over the five corners.
    * - DR4
      - A ring loaded by two pulse-gate inputs runs under 3.15 GHz, and a gap
        made of a whole inverter leaves too short a pulse.
@@ -89,14 +89,14 @@ extracted leaves.
      - major
      - No two gates above 0.25 V at once, measured at every corner.
      - gate_overlap row (filter.overlap_ps)
-     - Open and listed. 34 to 73 ps over the corners, 38 ps at ff_hot.
+     - Open and listed. 36 to 75 ps over the corners, 40 ps at ff_hot.
        Three attempts and the analysis are in the design failures notes.
    * - DR7
      - Fast gate edges need drivers that cost more than the power budget.
      - major
      - Gate edges set by what the pulse path can reach, not faster.
      - filter.power_mw at tt; power bench (``make power``)
-     - Met. 8.01 mW at tt, extracted, against 10 mW.
+     - Met. 8.08 mW at tt, extracted, against 10 mW, with the clock tap.
    * - DR8
      - The first bench plan cost about an hour of CI on eight cores.
      - major
@@ -176,7 +176,7 @@ extracted leaves.
      - ``make power`` at tt
      - Missed by 0.02 mW. The kept clock path drew 8.02 mW on the
        schematic with the estimated wire loads, before the ring was
-       centred, and the extracted core draws 8.01 mW.
+       centred, and the extracted core draws 8.08 mW with the clock tap.
    * - DR15
      - With only the core listed in the models configuration, the model
        cannot be fitted to the extracted leaves.
@@ -214,9 +214,9 @@ extracted leaves.
      - major
      - 8.0 mW at tt on the schematic before drawing.
      - supply_power on the extracted core; ``make power``
-     - Closed against the limit. 8.01 mW extracted at tt (ring 1.77, pulse
-       generator 5.12, drivers 1.11 mW, ``make power``), 2 mW under the
-       10 mW limit, and 0.02 mW over the 8.0 mW schematic budget (DR14).
+     - Closed against the limit. 8.08 mW extracted at tt with the clock
+       tap (before it, ring 1.77, pulse generator 5.12, drivers 1.11 mW,
+       ``make power``), 1.9 mW under the 10 mW limit.
    * - CR3
      - 11.1 dB of rejection at ss_hot on the lower side.
      - major
@@ -225,7 +225,7 @@ extracted leaves.
      - selectivity at every corner; ``make bandwidth`` at tt
      - Partly met. C2 was raised to 1.03 pF (design failures notes), which
        gave 12.2 dB at ss_hot on the schematic before the ring was centred,
-       and 11.5 dB on the extracted core. The -3 dB band at tt fell to
+       and 11.3 dB on the extracted core with the clock tap. The -3 dB band at tt fell to
        0.43 GHz on the extracted core (``make bandwidth``), under the
        0.5 GHz budget.
    * - CR4
@@ -264,7 +264,11 @@ extracted leaves.
        ff_hot for the locked filter with the reference running.
      - locked_sleep bench at ff_hot, the logic's synthesised netlist at
        transistor level (row locked_powerdown_current)
-     - Closed. @FR1@
+     - Closed. 6.80 uA at ff_hot with the logic's 509 cells at
+       transistor level (extracted core, DAC, prescaler and logic cells as
+       schematics). Probe decks of the same bench gave 1.0 uA without the
+       logic and 4.8 uA with it and the reference held, so the reference's
+       edges add 2.0 uA through the synchroniser and the clock gate.
    * - FR2
      - A dead band of +-3 counts, sized for one count and one supply, gave
        0.43% of locked error at ss_hot with N = 57, and toggled between two
@@ -276,7 +280,11 @@ extracted leaves.
        corner's range and for N = 91 (rows lock_error and
        lock_error_channel1); the logic bench's cases with N of 57, 91 and
        141
-     - Closed. @FR2@
+     - Closed. The loop model gives 0.11 to 0.20% of locked error at every
+       corner for the N in the middle of its range (59 to 142), and 0.10%
+       for N = 91 at tt (model bench, model). The logic bench's cases with
+       N of 57, 91 and 141 lock inside the band with the codes that the
+       model gives.
    * - FR3
      - With en sampled on the reference every 26 ns, a 15 ns sleep is missed
        42% of the time, and the windows that are kept read low, so the code
@@ -297,7 +305,9 @@ extracted leaves.
      - The prescaler bench runs the ring and pulse generator leaves with the
        clock-tap NANDs and the prescaler, not the whole core.
      - CPU time of each new bench and of the whole CI in the README
-     - Closed. @FR4@
+     - Closed. The prescaler bench takes 103 CPU seconds at tt on the
+       extracted ring and pulse generator, and the README gives each new
+       bench's time and the whole CI's.
    * - FR5
      - No CI bench ran npath_locked, so a top level that wires the code to
        the DAC in reverse bit order (reset's code 32 becomes code 1,
@@ -310,7 +320,13 @@ extracted leaves.
        npath_filter at 0.95 V tune.
      - locked and locked_sleep rows; the planted fault code_reversed.patch,
        caught by locked_tune_code32
-     - Closed. @FR5@
+     - Closed. The locked bench gives 2.98 ns of enable time at tt and
+       4.16 ns at ss_hot, 8.34 mW at tt, and 3.507 GHz and 0.935 V at code
+       32 at tt; the reversed code gives code 1, about 0.66 V, and the
+       fault is caught. The locked bench runs the logic's netlist of kit
+       cells in Icarus through d_cosim, because at transistor level it
+       costs about twenty times the core a time point; the locked sleep
+       bench runs it at transistor level.
 
 Crossings
 ---------

@@ -285,6 +285,87 @@ gain rises by 2.06 dB on the extracted core and by 2.17 dB in the model
 (`make output-node CORNER=tt`), so the model's output-node term is within
 0.11 dB of the transistors.
 
+### The locked filter and the loop
+
+These figures come from the same kind of run, `signoff run
+signoff/npath.toml`, on the blocks as they stand: the core drawn and
+extracted, the tune DAC and the prescaler as schematics (the prescaler with
+estimated wire loads), and the loop logic as the kit's cells from its
+synthesised netlist. The `locked` bench runs that netlist in Icarus through
+d_cosim; the `locked_sleep` bench runs it at transistor level. Rows marked
+model come from the loop model on the model bench's block runs of the same
+corner. The locked bench's figures at every corner are from `signoff sim
+signoff/npath.toml locked --samples 0` on the same commit.
+
+| Figure | Limit | tt | Worst corner | Run |
+|---|---|---|---|---|
+| Enable to 1 dB settling, DAC starting from vdd, code 32 | at most 10 ns | 2.98 ns | 4.16 ns (ss_hot) | locked bench |
+| Supply power, code held | at most 8.5 mW at tt | 8.34 mW | | locked bench |
+| Centre frequency at code 32 after reset | 3.15 to 3.85 GHz at tt | 3.507 GHz | | locked bench |
+| Tune at code 32 after reset | 0.930 to 0.940 V at tt | 0.935 V | | locked bench |
+| Insertion loss and rejection at code 32 | reported | 1.21 dB, 16.5 dB | 2.97 dB (ff_hot), 12.0 dB (ss_hot) | locked bench |
+| Power-down VDD current, ref running, lock_en high | at most 7 uA at ff_hot | | 6.80 uA (ff_hot) | locked_sleep bench (logic at transistor level) |
+| Locked error, N in the middle of the corner's range | within +-0.3% | 0.17% (N = 94) | 0.20% (ss_hot, N = 59) | model bench (model) |
+| Locked error, N = 91 | within +-0.3% at tt | 0.10% (code 42) | | model bench (model) |
+| Lock time from lock_en | 150 us budget | 95 us | 95 us | model bench (model) |
+| Prescaler, division over 64 ckdiv periods at 0.7 V tune | exactly 16 | 0 cycles off | 0 at every corner | prescaler bench |
+| Prescaler power while dividing, and with ck held | reported | 168 uW, 0.8 nA | 318 uW (ff_cold), 46 nA (ff_hot) | prescaler bench |
+| DAC smallest step over 64 codes | monotonic | 8.55 mV | 7.24 mV (ss_hot) | tunedac bench |
+| DAC code 0 and code 63 at 1.2 V | at most 0.7 V, at least 1.2 V | 0.661 V, 1.1999993 V (missed) | | tunedac bench |
+| DAC start to half a step, and to 100 mV | 5 ns budget | 4.0 ns, 1.5 ns | 5.25 ns (ss_cold), 1.5 ns | tunedac bench |
+| DAC string power | reported | 241 uW | 319 uW (ff_hot) | tunedac bench |
+| Logic bench, cases off the model | none | 0 of 11 | | fll_rtl |
+| Logic outputs unknown after reset | none | 0 | | fll_rtl |
+| Logic routing violations | none | 0 | | fll_flow |
+| Logic worst slack, 5% derate | at least 0 | 0.276 ns (slow), 0.117 ns (fast) | | fll_flow |
+| Logic area | reported | 7227 um2 | | fll_flow |
+
+Channel 1 lies inside the tuning range at tt only. At the slow corners the
+ring's range is 2.12 to 2.48 GHz and the loop sets `slow`; at the fast ones
+it is 4.70 to 5.84 GHz and it sets `fast`. The code-32 figures show the
+circuit that a radio gets before it calibrates, and the model's lock error
+the circuit after it.
+
+The DAC's code 63 cannot reach the row's 1.2 V at a 1.2 V supply, because no
+level of a string from vdd exceeds vdd: it sits 0.73 uV under vdd in its
+operating point, from the off switches' leakage through the two on switches,
+and averages 1.200276 V with the ring running, which pushes tune up. The row
+stays in `signoff/pending` with that figure. The DAC's start misses its 5 ns
+budget at ss_cold by one 0.25 ns bin of the measure, and tune is within
+100 mV of its level after 1.5 ns at every corner, which is what the locked
+enable time rests on. In power-down with the reference running, the locked
+filter draws 1.0 uA without the loop logic, 4.8 uA with the logic's leakage
+and the reference held, and 6.8 uA with the reference running, whose edges
+clock the two synchroniser flops and the clock gate (probe decks of the
+locked sleep bench at ff_hot). The loop's power while tracking at tt, not
+counting the logic's own switching, which no bench measures, is the DAC's
+0.24 mW and the prescaler's 0.17 mW, against a 0.5 mW budget for the whole
+loop.
+
+`make reach` (the clock path's and the DAC's block runs at tt, model) gives
+this reach table for channel 1:
+
+```
+temp C  vdd V   code 0 MHz  code 63 MHz  N = 91
+------  -----   ----------  -----------  ------------------------
+   -40   1.14       3526.2       3061.3  locked at code 3, +0.19%
+   -40   1.20       3942.8       3441.5  locked at code 55, +0.05%
+   -40   1.26       4351.6       3818.7  fast, +9.3% off
+    27   1.14       3461.8       3020.6  slow, -0.9% off
+    27   1.20       3828.4       3358.5  locked at code 42, +0.10%
+    27   1.26       4185.8       3691.7  fast, +5.6% off
+    85   1.14       3400.5       2985.5  slow, -2.7% off
+    85   1.20       3726.3       3289.3  locked at code 30, +0.21%
+    85   1.26       4041.4       3587.4  fast, +2.7% off
+```
+
+So at tt the loop holds channel 1 from -40 to 85 C at 1.2 V, and at 1.14 V
+only at -40 C; a supply 5% off moves the ring by more than the tune range at
+the other temperatures. The in-range N of each point locks within 0.25%.
+The table took 441 CPU seconds (nine runs).
+
+@LOCKED_LOOP@
+
 Each leaf also has a configuration of kind analog (`signoff/npath_ring.toml`
 and so on), which checks its DRC, LVS and extraction and runs its own block
 bench on the extracted leaf at tt, ss_hot and ff_cold.
@@ -390,34 +471,47 @@ loop on transistors (below).
 
 ## CPU time
 
-On one ngspice thread at tt, the filter bench on the extracted core (a 5 ns
-run and two 14 ns runs) takes 128 s, so a 25 ns transient takes about 97 s.
-The model bench takes about a minute a corner for the filter model (the
-bank's sweeps and ac runs, three 4 ns runs of the clock path and one
-`.noise` run), and the agreement bench about three minutes (the model bench's
-bank and clock runs, then a 4.5 ns and three 8.5 ns runs of the whole core).
-These are wall times of the runs in the clean-clone CI below, eight at a
-time on eight cores. The tune DAC's levels into the running ring, which the
-model bench runs for the loop model, add about a minute: the whole model
-bench took 121 s on one thread at tt (`signoff sim signoff/npath.toml model
---corner tt --samples 0`), and each of the ten samples of
-`make model-mismatch` about as long.
+On one ngspice thread at tt, the tuning bench on the extracted core (three
+6 ns runs at a 1 ps step) takes 74 s. The filter bench (a 5 ns run and two
+14 ns runs, now at a step of at most 4 ps) and the agreement bench take
+about half what they took at 1 ps, 128 s and three minutes. The model bench
+took 52 s at tt with the DAC's 64 operating points in it. These are user
+times of `signoff sim signoff/npath.toml BENCH --corner tt --samples 0`,
+several at a time on eight cores.
+
+| Bench | CPU at tt | Runs in CI |
+|---|---|---|
+| prescaler | 103 s | five corners |
+| tunedac | 17 s | five corners |
+| locked | 153 s a corner on average (765 s for five) | five corners, and the reversed-code fault at tt |
+| locked_sleep | 57 s | ff_hot |
+| fll_rtl | 5 s | once, and the tracking-sign fault |
+| fll_flow | @FLOW@ | once |
+| reach | 49 s a point (441 s for nine) | outside CI, `make reach` |
+| locked_loop | @LOOP@ | outside CI, `make locked-loop` |
+
+The locked bench runs the loop logic's netlist in Icarus through d_cosim
+rather than at transistor level, because at transistor level the 509 cells
+cost about twenty times the core's time a time point, and it sets
+`xtrtol=7`, because with an XSPICE model present ngspice otherwise halves
+its error tolerance and doubles the time points (design failures notes).
 
 The whole CI (`bash .ci/run` on a clean clone with an empty HOME, with every
-configuration, the ten mismatch samples and the three planted faults) took
-940 s on eight cores and 81 CPU minutes in all, as `.ci/run` prints at its
-end.
+configuration, the ten mismatch samples and the planted faults) took
+@CI@, as `.ci/run` prints at its end.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf schematics and their symbols |
-| `spice/` | the core (`npath_core.spice`) and the top level (`npath_filter.spice`) |
+| `xschem/` | leaf schematics and their symbols, the prescaler and the tune DAC among them |
+| `spice/` | the core (`npath_core.spice`) and the two top levels (`npath_filter.spice`, `npath_locked.spice`) |
+| `rtl/` | the loop logic, `npath_fll.sv` |
+| `flow/` | the stock flow's configuration for the loop logic, its constraints, the script that runs it and the slack report |
 | `layout/` | Magic scripts for each leaf and the core, the rppd marker fix and the layout picture |
-| `benches/` | ngspice decks: whole-circuit benches, each leaf's block bench and the model's block runs |
-| `npath/` | measurement code (tone fit, settling, pulse timing and shape, band, power), the model (`model.py`), its fit (`fit.py`), the model and agreement benches and the datasheet generator |
-| `tests/` | tests of the measurements and the model, their inputs in `tests/cases/` (among them an ideal-switch five-path deck), planted faults in `tests/faults/` |
+| `benches/` | ngspice decks: whole-circuit benches, each leaf's block bench, the model's block runs, the loop logic's testbench and its d_cosim wrapper |
+| `npath/` | measurement code (tone fit, settling, pulse timing and shape, band, power), the filter model (`model.py`), its fit (`fit.py`), the loop model (`fll.py`), the model, agreement, locked and logic benches, the logic's SPICE netlist writer, the reach table, the mismatch summary and the datasheet generator |
+| `tests/` | tests of the measurements and the models, their inputs in `tests/cases/` (an ideal-switch five-path deck, the logic bench's cases in `fll/`), planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `crossings/` | the crossings configuration, run outside CI |
+| `crossings/`, `mismatch/` | configurations run outside CI: the crossings, and the model bench's mismatch samples |
 | `doc/` | datasheet, design review table, design failures notes and plots |
