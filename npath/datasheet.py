@@ -334,11 +334,22 @@ def margin(row, value):
 SOURCES = {
     "model": "model fitted to the extracted leaves",
     "agreement": "model and extracted core",
+    "prescaler": "extracted ring and pulse generator, prescaler schematic",
+    "tunedac": "DAC schematic into the extracted ring",
+    "locked": "extracted core, DAC and prescaler schematics, logic cells in Icarus",
+    "locked_sleep": "extracted core; DAC, prescaler and logic cells as schematics",
+    "fll_rtl": "RTL in Icarus",
+    "fll_flow": "logic routed by the stock flow",
 }
+
+# The loop model's rows also take the DAC's schematic levels.
+LOOP_MODEL = "loop model on the extracted clock path and the DAC schematic"
 
 
 def source_of(row, netlist):
     bench = row["figure"].split(".")[0]
+    if row["figure"].startswith("model.lock"):
+        return LOOP_MODEL
     if bench in SOURCES:
         return SOURCES[bench]
     return {"configured": "extracted core", "extracted": "extracted core", "schematic": "schematic"}.get(netlist, netlist)
