@@ -337,10 +337,14 @@ enable time rests on. In power-down with the reference running, the locked
 filter draws 1.0 uA without the loop logic, 4.8 uA with the logic's leakage
 and the reference held, and 6.8 uA with the reference running, whose edges
 clock the two synchroniser flops and the clock gate (probe decks of the
-locked sleep bench at ff_hot). The loop's power while tracking at tt, not
-counting the logic's own switching, which no bench measures, is the DAC's
-0.24 mW and the prescaler's 0.17 mW, against a 0.5 mW budget for the whole
-loop.
+locked sleep bench at ff_hot). The loop's power while tracking at tt is the DAC's
+0.24 mW and the prescaler's 0.17 mW (their benches), and about 0.29 mW for
+the logic, an OpenROAD estimate (`report_power` on the routed logic with its
+extracted wiring, the typical library, `ckdiv` at 219 MHz and the reference
+at 38.4 MHz, no data activity), which no simulation here checks. That is
+about 0.7 mW against the 0.5 mW budget for the whole loop. The DAC's string
+current was raised for its start, and most of the logic's share is the
+`ckdiv` domain's 16 flops clocked at 219 MHz.
 
 `make reach` (the clock path's and the DAC's block runs at tt, model) gives
 this reach table for channel 1:
@@ -486,7 +490,7 @@ several at a time on eight cores.
 | locked | 153 s a corner on average (765 s for five) | five corners, and the reversed-code fault at tt |
 | locked_sleep | 57 s | ff_hot |
 | fll_rtl | 5 s | once, and the tracking-sign fault |
-| fll_flow | @FLOW@ | once |
+| fll_flow | 170 s (206 s wall, two flow threads) | once |
 | reach | 49 s a point (441 s for nine) | outside CI, `make reach` |
 | locked_loop | @LOOP@ | outside CI, `make locked-loop` |
 
