@@ -12,11 +12,10 @@ from pathlib import Path
 import numpy as np
 
 from npath import mismatch, model
-from npath.measure import MeasurementError
+from npath.measure import MeasurementError, printed_figures
 from npath.model_bench import terms_from_record
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 # Runs behind the datasheet, each with the command that makes it
 RUNS = {
@@ -30,23 +29,6 @@ RUNS = {
 
 
 # Reading the runs
-
-def printed_figures(path):
-    """Every 'name = number' line of a bench's log, as signoff reads them."""
-    path = Path(path)
-    try:
-        lines = path.read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
-    figures = {}
-    for line in lines:
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if not figures:
-        raise MeasurementError(f"{path}: no figures")
-    return figures
-
 
 def need(figures, names, where):
     missing = [name for name in names if name not in figures]

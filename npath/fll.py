@@ -186,16 +186,3 @@ def in_range_target(law_hz):
     """The N nearest the middle of the law's frequency range."""
     law = law_check(law_hz)
     return int(round((law.max() + law.min()) / 2 / REF_HZ))
-
-
-def figures(law_hz, n, prefix):
-    """A lock's printable figures: frequency, error, flag and settling time."""
-    result = worst_lock(law_hz, n)
-    return {
-        f"{prefix}_n": n,
-        f"{prefix}_code": result.state.code,
-        f"{prefix}_freq_mhz": result.ring_hz / 1e6,
-        f"{prefix}_error_pct": result.error_pct,
-        f"{prefix}_flag": result.state.flag,
-        f"{prefix}_settle_us": result.settle_s * 1e6,
-    }

@@ -1,6 +1,7 @@
 """Measurements on the filter's transient records."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -366,3 +367,45 @@ def supply_power_mw(time, i_vdd, vdd, i_tune, vtune, t_from, t_to):
     values = np.interp(span, time, power)
     energy = np.sum((values[1:] + values[:-1]) / 2 * np.diff(span))
     return float(energy / (t_to - t_from) * 1e3)
+
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+
+
+def printed_figures(path, names=None):
+    """The 'name = number' lines of a bench's log, as signoff reads them.
+
+    With names, only those are read, and each must be printed once, as a
+    finite number."""
+    path = Path(path)
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+    figures = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        if names is None:
+            if NUMBER.match(text):
+                figures[name] = float(text)
+            continue
+        if name not in names:
+            continue
+        if name in figures:
+            raise MeasurementError(f"{path}: {name} printed twice")
+        try:
+            figures[name] = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}: {name} is not a number ({text!r})") from None
+        if not math.isfinite(figures[name]):
+            raise MeasurementError(f"{path}: {name} is not finite")
+    if names is None and not figures:
+        raise MeasurementError(f"{path}: no figures")
+    missing = [name for name in names or () if name not in figures]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    return figures

@@ -7,40 +7,17 @@ import re
 import sys
 from pathlib import Path
 
-from npath.measure import MeasurementError
+from npath.measure import MeasurementError, printed_figures
 
 FIGURES = ("gain_db", "reject_db", "budget_mismatch_gain_db", "budget_mismatch_reject_db")
 SAMPLES = 10
 RUN = "make model-mismatch"
 SAMPLE_FOLDER = re.compile(r"^tt_sample_(\d+)$")
-LINE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
 
 def read_sample(log):
     """The figures that one sample's model bench printed."""
-    log = Path(log)
-    try:
-        lines = log.read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{log}: cannot read ({error.strerror})") from None
-    figures = {}
-    for line in lines:
-        match = LINE.match(line.strip())
-        if not match or match.group(1) not in FIGURES:
-            continue
-        name, text = match.groups()
-        if name in figures:
-            raise MeasurementError(f"{log}: {name} printed twice")
-        try:
-            figures[name] = float(text)
-        except ValueError:
-            raise MeasurementError(f"{log}: {name} is not a number ({text!r})") from None
-        if not math.isfinite(figures[name]):
-            raise MeasurementError(f"{log}: {name} is not finite")
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise MeasurementError(f"{log}: no {', '.join(missing)}")
-    return figures
+    return printed_figures(log, FIGURES)
 
 
 def read_samples(runs, count=SAMPLES):

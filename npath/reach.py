@@ -1,31 +1,18 @@
 """Reach table: the tuning range and the lock to channel 1 over supply and temperature."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
-from npath.measure import MeasurementError
+from npath.measure import MeasurementError, printed_figures
 
 FIGURES = ("vdd_v", "temp_c", "law_code0_mhz", "law_code63_mhz", "fll91_code", "fll91_flag", "lock91_error_pct")
 FLAGS = {-1: "slow", 0: "locked", 1: "fast"}
-LINE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
 
 def read_run(log):
     """The figures that one reach run printed."""
-    figures = {}
-    for line in Path(log).read_text(errors="replace").splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasurementError(f"{log}: {match.group(1)} is not a number") from None
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise MeasurementError(f"{log}: no {', '.join(missing)}")
-    return figures
+    return printed_figures(log, FIGURES)
 
 
 def table(runs):

@@ -145,13 +145,6 @@ def test_in_range_target_is_the_middle():
     assert fll.in_range_target(straight_law()) == round(3530e6 / REF)
 
 
-def test_figures_name_the_lock():
-    figures = fll.figures(straight_law(), 91, "fll91")
-    assert figures["fll91_n"] == 91 and figures["fll91_flag"] == 0
-    assert abs(figures["fll91_error_pct"]) < 0.3
-    assert 50 < figures["fll91_settle_us"] < 150
-
-
 # the RTL bench's reading and judging
 
 CASE = fll_rtl.Case(name="synthetic", n=91, law_mhz=fll_rtl.linear_law(3740, 3320), drift_ppm_per_us=0.0,
