@@ -71,8 +71,9 @@ are dummies, so every tap carries the same load. The prescaler
 (`npath_prescaler`) divides `ck` by 16 in four stages. The first is a
 true-single-phase divider clocked by the inverted `ck`, which stays low while
 `ck` is held, so only its output node floats and a weak keeper holds it; the
-other three are static master-slave stages. `ckdiv` is at most about
-350 MHz, at the fastest corner.
+other three are static master-slave stages. `ckdiv` is at most 376 MHz, with
+the ring at 6.0 GHz at 0.7 V tune at ff_cold, under the 400 MHz that the
+logic is timed for.
 
 The tune DAC (`npath_tunedac`) is ratiometric. A string of 63 unit rppd
 resistors from vdd over a bottom leg gives 64 taps from 0.55 vdd to vdd, about
@@ -119,7 +120,8 @@ listens for a window or longer.
 The loop model (`npath/fll.py`) is the same algorithm on counts. The model
 bench gives it the ring's frequency at every code, from the tuning law of the
 clock path's block runs taken at the DAC's 64 levels into the ring's tune
-node, and it gives the locked frequency, its error, the flag and the lock
+node (operating points with the ring stopped, since its PMOS sources sit on
+vdd and bias the wells either way), and it gives the locked frequency, its error, the flag and the lock
 time at each corner, for N = 91 and for the N in the middle of that corner's
 range. The count of each window carries its quantisation, and the locked
 error printed is the worst over four phases of the count.
