@@ -50,7 +50,9 @@ compose fractions3 values 1.128 1.259 1.396 1.805 1.936 2.328 2.533
 
 * Seven tones of 14.2 mV peak, 99.4 mV together
 let tone_v = 14.2e-3
-let t_stop = 8e-9 + 21 / fc_hz
+* The stop time is rounded up to a whole step: a stop between two steps
+* failed with "timestep too small" on the last point of every run.
+let t_stop = ceil((8e-9 + 21 / fc_hz) * 1e12) * 1e-12
 echo "fc_hz $&fc_hz" > tones.txt
 echo "amplitude_v $&tone_v" >> tones.txt
 echo "t_fit_s 8e-9" >> tones.txt
