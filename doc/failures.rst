@@ -542,3 +542,15 @@ its output, the first 6 ns of the locked bench took 3,624 time points with
 then sets trtol to 1 in place of 7. With ``.option xtrtol=7`` the bench takes
 1,641 time points and half the CPU time (probe decks of the locked bench at
 tt, outside the repository), so the locked benches set it.
+
+Transients that end between two steps
+-------------------------------------
+
+The sweep bench's stop time, 8 ns plus 21 ring periods, fell between two
+1 ps steps (13.9795 ns at tt with the clock tap), and all six of its runs
+then failed with "timestep too small" on their last point, after every
+earlier point had been computed. Rounding the stop up to a whole step
+cleared it (a probe of the sweep deck at tt, outside the repository). The
+locked bench's runs at ss failed the same way at 14 ns with d_cosim in the
+circuit although 14 ns is a whole number of its 4 ps steps, so those runs
+are stopped just past their end with ``stop when``, and end at 14.004 ns.
