@@ -243,7 +243,7 @@ benches instantiate only the extracted core and the kit's extracted buffer.
 | -3 dB band, model | reported | 0.42 GHz | 0.27 GHz (ss_cold) | model bench (model) |
 | Group-delay variation in the band, model | at most 80 ps at tt (stretch) | 399 ps, unmet | | model bench (model) |
 | Noise figure, estimate from .noise | at most 12 dB at tt (stretch) | 10.4 dB | 11.3 dB (ss_hot) | model bench (model) |
-| Output-node check, 100 fF against 10 fF | model within 0.3 dB of the transistors | 0.11 dB | | `make output-node` at tt, before the clock tap |
+| Output-node check, 100 fF against 10 fF | model within 0.3 dB of the transistors | 0.09 dB | | `make output-node` at tt |
 | Enable to 1 dB settling | at most 10 ns | 2.42 ns | 3.92 ns (ss_hot) | filter bench |
 | Ring start-up, full-swing pulse on all gates | at most 2 ns | 0.53 ns | 0.85 ns (ss_hot) | filter bench |
 | Ring start-up, 10 mismatch samples | at most 2 ns | 0.54 ns worst | | filter bench |
@@ -251,7 +251,7 @@ benches instantiate only the extracted core and the kit's extracted buffer.
 | Power-down VDD current | at most 10 uA at ff_hot | | 1.32 uA (ff_hot) | sleep bench |
 | Power-down tune-pin current | reported | | 0.02 uA out of the pin (ff_hot) | sleep bench |
 | Gate overlap above 0.25 V | none | 52 ps | 75 ps (ss_hot) | filter bench |
-| -3 dB band | 0.5 GHz budget | 0.43 GHz | | `make bandwidth`, before the clock tap |
+| -3 dB band | 0.5 GHz budget | 0.44 GHz | | `make bandwidth` |
 
 The clock tap's five NANDs load each tap inverter by 0.9 fF more (extracted),
 which cost 0.1 dB of rejection at tt and 0.2 dB at ss_hot and about 0.07 mW,
@@ -261,15 +261,15 @@ the centre gain by 0.05 dB at tt on the schematic, at half the CPU time.
 
 Over the corners the ring runs from 2.16 GHz (ss_hot) to 5.40 GHz (ff_cold)
 on the filter bench. The lowest switch-gate peak is 1.10 V at ss_hot, against
-0.97 V for 0.9 vdd, and the phase spacing error is 8.0 ps at tt. Before the
-clock tap, the power at tt split into ring 1.77 mW, pulse generator 5.12 mW, drivers
-1.11 mW and power-down under 0.01 mW (`make power`, the power bench at tt on
-the extracted core).
+0.97 V for 0.9 vdd, and the phase spacing error is 8.0 ps at tt. The power
+at tt splits into ring 1.77 mW, pulse generator 5.20 mW, drivers 1.12 mW and
+power-down under 0.01 mW (`make power`, the power bench at tt on the
+extracted core).
 
 `make bandwidth CORNER=tt` (a sign pair of nine tones from fc - 0.56 GHz to
 fc + 0.62 GHz, fitted jointly, on the extracted core) gives a -3 dB band of
-0.43 GHz, from 0.25 GHz under fc to 0.18 GHz over it, with a centre gain of
--1.3 dB. The group delay is 930 ps at the centre and varies by 300 ps across
+0.44 GHz, from 0.26 GHz under fc to 0.19 GHz over it, with a centre gain of
+-1.5 dB. The group delay is 925 ps at the centre and varies by 300 ps across
 the band. The band is under the 0.5 GHz that a UWB channel would want,
 because C2 was raised for the rejection at ss_hot (see the design failures
 notes).
@@ -280,12 +280,12 @@ The response from 1 to 10 GHz at tt: the model fitted to the extracted leaves
 (line, the tt terms of `signoff run signoff/npath.toml`), the model's
 envelope over the five corners (grey), and the extracted core's transistor
 response (points, `make sweep CORNER=tt`). The model gives a centre gain of
--1.14 dB at tt against -1.38 dB for the tone alone on the extracted core
-(agreement bench), a -3 dB band of 0.41 GHz and a group delay of 851 ps at
+-1.28 dB at tt against -1.49 dB for the tone alone on the extracted core
+(agreement bench), a -3 dB band of 0.42 GHz and a group delay of 839 ps at
 the centre. With the output load cut from about 100 fF to 10 fF, the centre
-gain rises by 2.06 dB on the extracted core and by 2.17 dB in the model
+gain rises by 1.99 dB on the extracted core and by 2.08 dB in the model
 (`make output-node CORNER=tt`), so the model's output-node term is within
-0.11 dB of the transistors.
+0.09 dB of the transistors.
 
 ### The locked filter and the loop
 
