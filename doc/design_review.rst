@@ -62,8 +62,8 @@ extracted leaves.
      - 100 fF against 10 fF runs (``make output-node``); agreement.delta_db
      - Closed. The model carries the output node as a state. With the load
        cut from about 100 fF to 10 fF (146 fF to 56 fF at the node) the
-       centre gain rises by 2.06 dB on the extracted core and by 2.17 dB in
-       the model at tt, 0.11 dB apart (before the clock tap).
+       centre gain rises by 1.99 dB on the extracted core and by 2.08 dB in
+       the model at tt, 0.09 dB apart.
        agreement.delta_db is 0.12 to 0.39 dB over the five corners.
    * - DR4
      - A ring loaded by two pulse-gate inputs runs under 3.15 GHz, and a gap
@@ -226,7 +226,7 @@ extracted leaves.
      - Partly met. C2 was raised to 1.03 pF (design failures notes), which
        gave 12.2 dB at ss_hot on the schematic before the ring was centred,
        and 11.3 dB on the extracted core with the clock tap. The -3 dB band at tt fell to
-       0.43 GHz on the extracted core (``make bandwidth``), under the
+       0.44 GHz on the extracted core (``make bandwidth``), under the
        0.5 GHz budget.
    * - CR4
      - No bench prints the tune-pin current while the ring runs.
