@@ -370,7 +370,27 @@ only at -40 C; a supply 5% off moves the ring by more than the tune range at
 the other temperatures. The in-range N of each point locks within 0.25%.
 The table took 441 CPU seconds (nine runs).
 
-@LOCKED_LOOP@
+`make locked-loop CORNER=tt` runs the closed loop on transistors: the
+extracted core, the prescaler and the DAC schematics, and the RTL in Icarus
+through d_cosim with windows of 8 and 16 reference cycles in place of 256
+and 512, from reset with `lock_en` high for 1.4 us, against the loop model
+on the same corner's clock-path and DAC block runs. It read three windows,
+each a code update of the search, and the codes and counts were:
+
+| Read | Code of the window | Model's code | Count | Model's count |
+|---|---|---|---|---|
+| 0.419 us | 32 | 32 | 46 | 47 |
+| 0.809 us | 48 | 48 | 45 | 45 |
+| 1.200 us | 40 | 40 | 45 | 46 |
+
+The code then went to 36, as the model gives, and no window differed from
+the model, which also gives 32, 48, 40 and 36 on its own counts. The counts
+are within one of the model's, which runs its ring about 1.3% faster than
+the extracted core. The run took 3,848 CPU seconds (68 minutes wall). The
+comparison printed at the end of that run misread the logged code as the
+code after each read; the figures above are from the same run's log read
+again with the corrected comparison (`python3 -m npath.locked_loop --compare
+FOLDER 1.2`).
 
 Each leaf also has a configuration of kind analog (`signoff/npath_ring.toml`
 and so on), which checks its DRC, LVS and extraction and runs its own block
@@ -494,7 +514,7 @@ several at a time on eight cores.
 | fll_rtl | 5 s | once, and the tracking-sign fault |
 | fll_flow | 170 s (206 s wall, two flow threads) | once |
 | reach | 49 s a point (441 s for nine) | outside CI, `make reach` |
-| locked_loop | @LOOP@ | outside CI, `make locked-loop` |
+| locked_loop | 3,848 s | outside CI, `make locked-loop` |
 
 The locked bench runs the loop logic's netlist in Icarus through d_cosim
 rather than at transistor level, because at transistor level the 509 cells
