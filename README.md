@@ -499,9 +499,10 @@ loop on transistors (below).
 
 On one ngspice thread at tt, the tuning bench on the extracted core (three
 6 ns runs at a 1 ps step) takes 74 s. The filter bench (a 5 ns run and two
-14 ns runs, now at a step of at most 4 ps) and the agreement bench take
-about half what they took at 1 ps, 128 s and three minutes. The model bench
-took 52 s at tt with the DAC's 64 operating points in it. These are user
+14 ns runs) and the agreement bench now step by at most 4 ps, which halves
+the 128 s and three minutes that they took at 1 ps (measured on the
+filter bench's schematic). The model bench took 52 s at tt with the DAC's 64
+operating points in it. These are user
 times of `signoff sim signoff/npath.toml BENCH --corner tt --samples 0`,
 several at a time on eight cores.
 
