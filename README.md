@@ -524,8 +524,9 @@ cost about twenty times the core's time a time point, and it sets
 its error tolerance and doubles the time points (design failures notes).
 
 The whole CI (`bash .ci/run` on a clean clone with an empty HOME, with every
-configuration, the ten mismatch samples and the planted faults) took
-@CI@, as `.ci/run` prints at its end.
+configuration, the ten mismatch samples and the five planted faults) took
+911 s on eight cores and 76 CPU minutes in all, as `.ci/run` prints at its
+end.
 
 ## Files
 
