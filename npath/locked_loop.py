@@ -1,19 +1,17 @@
 """Closed loop on transistors: the locked filter with its RTL in d_cosim, against the loop model."""
 
+from dataclasses import replace
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from dataclasses import replace
-
 from npath import fll
-from npath.blocks import ROOT, run_deck, signoff_environment, write_deck
+from npath.blocks import ROOT, run_deck, signoff_environment, wire_loads, write_deck
+from npath.fit import TUNE_V, fit_clock
 from npath.measure import MeasurementError, read_wrdata
 from npath.model_bench import CLOCK_RECORDS, corner_value, loop_law
-from npath.blocks import wire_loads
-from npath.fit import TUNE_V, fit_clock
 
 # Short windows, so that a transient of the whole circuit holds a few code
 # updates: 8 and 16 reference cycles in place of 256 and 512.
