@@ -526,7 +526,8 @@ its error tolerance and doubles the time points (design failures notes).
 The whole CI (`bash .ci/run` on a clean clone with an empty HOME, with every
 configuration, the ten mismatch samples and the five planted faults) took
 911 s on eight cores and 76 CPU minutes in all, as `.ci/run` prints at its
-end.
+end, and 938 s and 85 CPU minutes in a second run of the same code (the
+benches' CPU time moves with the machine's load).
 
 ## Files
 
