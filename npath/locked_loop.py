@@ -10,8 +10,8 @@ from pathlib import Path
 from npath import fll
 from npath.blocks import ROOT, run_deck, signoff_environment, wire_loads, write_deck
 from npath.fit import TUNE_V, fit_clock
-from npath.measure import MeasurementError, read_wrdata
-from npath.model_bench import CLOCK_RECORDS, corner_value, loop_law
+from npath.measure import MeasurementError
+from npath.model_bench import CLOCK_RECORDS, corner_value, dac_law
 
 # Short windows, so that a transient of the whole circuit holds a few code
 # updates: 8 and 16 reference cycles in place of 256 and 512.
@@ -71,13 +71,6 @@ def compare(windows, law):
     return rows, code_misses, count_error, state
 
 
-def law_from_records(folder, vdd):
-    """The ring's frequency at each code from the clock path's and the DAC's records in folder."""
-    _, tune_hz, _ = fit_clock(folder, vdd)
-    record = read_wrdata(Path(folder) / "dac_levels.dat", ["level"], scale="code")
-    return fll.ring_law(TUNE_V, tune_hz, record["level"])
-
-
 def main():
     try:
         # --compare FOLDER VDD reads a finished run again
@@ -87,10 +80,13 @@ def main():
             folder, header, netlist = signoff_environment()
             vdd = corner_value("SIGNOFF_VDD")
             run_deck(write_deck("model_clock", folder, header, netlist, loads=wire_loads(netlist)), CLOCK_RECORDS)
-            loop_law(folder, header, netlist, TUNE_V, fit_clock(folder, vdd)[1])
+            run_deck(write_deck("model_dac", folder, header, netlist), ["dac_levels.dat"])
             compile_rtl(folder)
             run_deck(write_deck("locked_loop", folder, header, netlist), ["loop_reads.txt"])
-        law = law_from_records(folder, vdd)
+
+        # the model's law at this corner, from the block runs' records
+        _, tune_hz, _ = fit_clock(folder, vdd)
+        _, law = dac_law(folder, TUNE_V, tune_hz)
         windows = read_windows(folder / "loop_reads.txt")
         rows, code_misses, count_error, after = compare(windows, law)
         alone = fll.lock(law, TARGET, 0.5, max_windows=len(rows),

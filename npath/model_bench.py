@@ -3,6 +3,7 @@
 import json
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -39,10 +40,15 @@ def fitted_system(folder, header, netlist, vdd, load_side=None):
 
 
 def loop_law(folder, header, netlist, tune_v, tune_hz):
-    """Ring frequency at each code: the DAC's levels into the running ring,
-    taken through the fitted tuning law."""
+    """Ring frequency at each code: the DAC's block run, then dac_law."""
     run_deck(write_deck("model_dac", folder, header, netlist), ["dac_levels.dat"])
-    record = read_wrdata(folder / "dac_levels.dat", ["level"], scale="code")
+    return dac_law(folder, tune_v, tune_hz)
+
+
+def dac_law(folder, tune_v, tune_hz):
+    """Ring frequency at each code from the DAC's levels into the ring in
+    folder, taken through the fitted tuning law."""
+    record = read_wrdata(Path(folder) / "dac_levels.dat", ["level"], scale="code")
     if not np.array_equal(record["code"], np.arange(fll.CODES)):
         raise MeasurementError("dac_levels.dat does not hold codes 0 to 63 in order")
     levels = record["level"]
