@@ -34,7 +34,7 @@ def main():
         (folder / "tones.txt").write_text(
             f"fc_hz {fc:.6g}\nf_lo_hz {fc - OFFSET_HZ:.6g}\nf_hi_hz {fc + OFFSET_HZ:.6g}\n"
             f"amplitude_v {TONE_V:g}\nt_enable_s {T_ENABLE_S:g}\nt_fit_s {T_FIT_S:g}\nvdd {vdd:g}\n")
-        figures, unmeasured = measure(folder)
+        figures, unmeasured = measure(folder, tune_source=False)
     except MeasurementError as error:
         print(f"locked: {error}", file=sys.stderr)
         return 1

@@ -21,15 +21,14 @@ from npath.measure import (
     supply_power_mw,
 )
 
-# The locked filter has no tune source: its DAC runs from vdd, so its tone
-# file has no vtune and its records no i(vtune).
 TONE_KEYS = ("fc_hz", "f_lo_hz", "f_hi_hz", "amplitude_v", "t_enable_s", "t_fit_s", "vdd")
 GATES = [f"v(xdut.xcore.p{phase})" for phase in range(1, 6)]
 COLUMNS = ["v(out)", "v(en)"] + GATES + ["i(vdd)"]
 
-
-def columns(tones):
-    return COLUMNS + (["i(vtune)"] if "vtune" in tones else [])
+# The filter is tuned through its own source, whose level and current are in
+# its records. The locked filter's DAC runs from vdd, so it has neither.
+TUNE_KEYS = ("vtune",)
+TUNE_COLUMNS = ["i(vtune)"]
 
 STEP = 1e-12
 WINDOW = 1.0e-9
@@ -77,12 +76,13 @@ def fit_frequencies(fc, tones):
     return freqs
 
 
-def read_runs(folder):
+def read_runs(folder, tune_source=True):
     folder = Path(folder)
-    tones = read_tones(folder / "tones.txt")
+    tones = read_tones(folder / "tones.txt", TONE_KEYS + (TUNE_KEYS if tune_source else ()))
     stop = tones["t_fit_s"] + WINDOW
-    pos = read_wrdata(folder / "pos.dat", columns(tones), min_stop=stop)
-    neg = read_wrdata(folder / "neg.dat", columns(tones), min_stop=stop)
+    columns = COLUMNS + (TUNE_COLUMNS if tune_source else [])
+    pos = read_wrdata(folder / "pos.dat", columns, min_stop=stop)
+    neg = read_wrdata(folder / "neg.dat", columns, min_stop=stop)
     return tones, pos, neg
 
 
@@ -98,8 +98,8 @@ def output_envelope(tones, pos, neg):
     return time, out, ends, amplitudes
 
 
-def measure(folder):
-    tones, pos, neg = read_runs(folder)
+def measure(folder, tune_source=True):
+    tones, pos, neg = read_runs(folder, tune_source)
     vdd = tones["vdd"]
     t_fit = tones["t_fit_s"]
     freqs = fit_frequencies(tones["fc_hz"], [tones[key] for key in ("fc_hz", "f_lo_hz", "f_hi_hz")])
@@ -141,8 +141,8 @@ def measure(folder):
 
     # Supply power
     powers = [
-        supply_power_mw(run["time"], run["i(vdd)"], vdd, run.get("i(vtune)", 0.0), tones.get("vtune", 0.0),
-                        t_fit, run["time"][-1])
+        supply_power_mw(run["time"], run["i(vdd)"], vdd, run["i(vtune)"] if tune_source else 0.0,
+                        tones["vtune"] if tune_source else 0.0, t_fit, run["time"][-1])
         for run in (pos, neg)
     ]
     figures["power_mw"] = sum(powers) / 2

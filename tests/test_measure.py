@@ -385,10 +385,16 @@ def test_post_filter_worse_side(tmp_path, lower, upper):
 def test_post_filter_without_a_tune_source(tmp_path):
     # the locked filter's DAC runs from vdd, so only vdd's power counts
     write_bench(tmp_path, tune_source=False)
-    figures, _ = post_filter.measure(tmp_path)
+    figures, _ = post_filter.measure(tmp_path, tune_source=False)
     vdd_only = sum(-VDD * current for current in SUPPLY.values()) / 2 * 1e3
     assert figures["power_mw"] == pytest.approx(vdd_only, abs=0.01)
     assert figures["gain_db"] == pytest.approx(db(0.8), abs=0.01)
+
+
+def test_post_filter_needs_the_tune_source_of_the_filter(tmp_path):
+    write_bench(tmp_path, tune_source=False)
+    with pytest.raises(MeasurementError, match="vtune"):
+        post_filter.measure(tmp_path)
 
 
 def test_post_filter_missing_run(bench, tmp_path):
