@@ -92,7 +92,8 @@ let code63_v = levels[63]
 let min_step_mv = 1e3 * vecmin(steps)
 let max_step_mv = 1e3 * vecmax(steps)
 let band = (code63_v - code0_v) / 63 / 2
-print code0_v code32_v code63_v min_step_mv max_step_mv
+let code63_drop_mv = 1e3 * (@vdac[dc] - code63_v)
+print code0_v code32_v code63_v code63_drop_mv min_step_mv max_step_mv
 
 * Each analysis is a plot of its own, so the figures that the start needs
 * are carried over as variables.
