@@ -62,8 +62,10 @@ module fll_rtl_tb;
     logic [12:0] read_count;
     logic [5:0] read_code;
 
+    // Rest windows after a lock count nothing and are logged only when a
+    // sleep voided them, as thrown away.
     always @(posedge dut.gclk)
-        if (rst_n === 1'b1 && dut.timer == dut.read_at) begin
+        if (rst_n === 1'b1 && dut.timer == dut.read_at && (dut.rest == '0 || !dut.valid_sync)) begin
             read_valid = dut.valid_sync;
             read_count = dut.count;
             read_code = code;

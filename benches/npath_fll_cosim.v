@@ -34,7 +34,7 @@ module npath_fll_cosim (
     initial log_file = $fopen("loop_reads.txt", "w");
 
     always @(posedge logic_cells.gclk)
-        if (logic_cells.timer == logic_cells.read_at) begin
+        if (logic_cells.timer == logic_cells.read_at && logic_cells.rest == 0) begin
             $fdisplay(log_file, "read %0.3f %0d %0d %0d", $realtime, logic_cells.valid_sync,
                       logic_cells.count, logic_cells.code);
             $fflush(log_file);

@@ -11,6 +11,7 @@ export SYNTH_HDL_FRONTEND = slang
 export DIE_AREA = 0 0 150 150
 export CORE_AREA = 20 20 130 130
 export PLACE_DENSITY = 0.6
+export IO_CONSTRAINTS = $(NPATH_ROOT)/flow/pins.tcl
 
 # Both library corners in one run, and the IHP settings that the stock
 # platform lacks: clock-tree fanout, tracks on the cells' grid, and fill

@@ -48,3 +48,7 @@ worst slow "$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib"
 worst fast "$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib"
 
 sed -n 's/^Design area \([0-9.]*\) um^2.*/area_um2 = \1/p' "$run/slack_slow.log"
+
+# Power while the loop tracks, from the routed netlist's activity (an estimate)
+python3 -m npath.logic_power "$results" --platform "$platform" \
+  --cells "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell" --out "$run/power"

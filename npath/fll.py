@@ -14,6 +14,9 @@ SEARCH_BITS = 6
 SEARCH_WINDOW = 256
 TRACK_WINDOW = 512
 LOCK_WINDOWS = 4
+# Once locked, each counted window is followed by this many windows with the
+# clock tap shut, which count nothing.
+REST_WINDOWS = 3
 
 # Gated reference cycles a window takes beyond its gate: two of ck_en before
 # the gate opens, then four from its close to the read, and the read itself.
@@ -70,6 +73,11 @@ class State:
     @property
     def window(self):
         return self.search_window if self.searching else self.track_window
+
+    @property
+    def windows_to_next_count(self):
+        """Windows from one counted window's start to the next's."""
+        return 1 + REST_WINDOWS if self.locked else 1
 
     @property
     def flag(self):

@@ -136,9 +136,11 @@ def judge(case, log):
     misses = []
     state = fll.State()
     discarded = 0
+    previous = None
     for kind, _, read in log.events:
         if kind == "reset":
             state = fll.State()
+            previous = None
             continue
         where = f"read at {read.time_ns / 1e3:.2f} us"
         if read.code_before != state.code:
@@ -151,9 +153,17 @@ def judge(case, log):
             low, high = count_range(case, read)
             if not low <= read.count <= high:
                 misses.append(f"{where}: count {read.count} outside {low} to {high}")
+            # A locked window is a tracking window, so its rests are as long as it is.
+            if previous is not None:
+                spacing = round((read.open_ns - previous.open_ns) / REF_NS)
+                wanted = state.windows_to_next_count * (previous_window + fll.WINDOW_OVERHEAD)
+                if spacing != wanted:
+                    misses.append(f"{where}: {spacing} reference cycles since the last counted window, model {wanted}")
+            previous, previous_window = read, state.window
             state = fll.step(state, read.count, case.n)
         else:
             discarded += 1
+            previous = None
         seen = (read.code_after, read.locked, read.slow, read.fast)
         wanted = (state.code, state.locked, state.slow, state.fast)
         if seen != wanted:

@@ -64,6 +64,12 @@ def port_nets(module):
     return names, order
 
 
+def direction(modules, kind, pin):
+    """A kit cell's pin direction, from the Liberty view that Yosys read."""
+    port = modules.get(kind, {}).get("ports", {}).get(pin)
+    return port["direction"] if port else None
+
+
 def spice_netlist(design, pins, top):
     """The top module as a SPICE subcircuit of kit cells, supplies vdd and vss last."""
     modules = design.get("modules", {})
@@ -94,6 +100,10 @@ def spice_netlist(design, pins, top):
                 nets.append(SUPPLIES[pin])
                 continue
             bits = connections.get(pin)
+            if bits is None and direction(modules, kind, pin) == "output":
+                # the clock tree's dummy loads drive nothing
+                nets.append(f"open_{index}_{pin.lower()}")
+                continue
             if bits is None:
                 raise NetlistError(f"cell {name} ({kind}) leaves pin {pin} unconnected")
             if len(bits) != 1:

@@ -1,13 +1,16 @@
 // Frequency-locked loop logic for the tune DAC.
 // Each window counts the prescaled ring clock over a fixed number of
 // reference cycles, and the code moves from the count: a binary search after
-// reset, then one step a window outside a dead band about N f_ref. A window
-// during which en or lock_en fell, however briefly, is thrown away.
+// reset, then one step a window outside a dead band about N f_ref. Once
+// locked, each counted window is followed by REST_WINDOWS windows with the
+// ring's clock tap shut, to save the prescaler's and the counter's power. A
+// window during which en or lock_en fell, however briefly, is thrown away.
 `timescale 1ns / 1ps
 
 module npath_fll #(
     parameter int SEARCH_WINDOW = 256,
-    parameter int TRACK_WINDOW = 512
+    parameter int TRACK_WINDOW = 512,
+    parameter int REST_WINDOWS = 3
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -56,6 +59,7 @@ module npath_fll #(
     logic searching;
     logic [2:0] bit_index;
     logic [2:0] in_band;
+    logic [1:0] rest;
     logic gate, ck_en_q;
     logic [TIMER_BITS-1:0] gate_close, ck_stop, read_at;
 
@@ -124,14 +128,15 @@ module npath_fll #(
             bit_index <= 3'd5;
             code <= 6'd32;
             in_band <= '0;
+            rest <= '0;
             locked <= 1'b0;
             slow <= 1'b0;
             fast <= 1'b0;
         end else begin
             timer <= timer + 1'b1;
-            if (timer == '0)
+            if (timer == '0 && rest == '0)
                 ck_en_q <= 1'b1;
-            if (timer == TIMER_BITS'(GATE_OPEN))
+            if (timer == TIMER_BITS'(GATE_OPEN) && rest == '0)
                 gate <= 1'b1;
             if (timer == gate_close)
                 gate <= 1'b0;
@@ -140,7 +145,10 @@ module npath_fll #(
 
             if (timer == read_at) begin
                 timer <= '0;
-                if (valid_sync) begin
+                // A sleep during a rest ends it, so the code is checked at once.
+                if (rest != '0)
+                    rest <= valid_sync ? rest - 1'b1 : '0;
+                else if (valid_sync) begin
                     if (searching) begin
                         // a ring still too fast keeps the bit: a higher code is slower
                         if (!search_keep)
@@ -165,6 +173,8 @@ module npath_fll #(
                             if (in_band != 3'(LOCK_WINDOWS))
                                 in_band <= in_band + 1'b1;
                             locked <= in_band >= 3'(LOCK_WINDOWS - 1);
+                            if (in_band >= 3'(LOCK_WINDOWS - 1))
+                                rest <= 2'(REST_WINDOWS);
                         end
                     end
                 end

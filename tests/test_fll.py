@@ -153,22 +153,42 @@ GATE_S = 256 * fll_rtl.REF_NS
 GATE_T = 512 * fll_rtl.REF_NS
 
 
-def read_line(time, gate_ns, count, before, after, valid=1, flags="0 0 0"):
-    return f"read {time:.3f} 100.000 {100 + gate_ns:.3f} {valid} {count} {before} {after} {flags}"
+def read_line(time, gate_ns, count, before, after, valid=1, flags="0 0 0", open_ns=100.0):
+    return f"read {time:.3f} {open_ns:.3f} {open_ns + gate_ns:.3f} {valid} {count} {before} {after} {flags}"
 
 
 def log_text(lines):
     return "\n".join(["reset 0.500"] + lines + ["unknown 0", "end 1000.000"]) + "\n"
 
 
-def synthetic_log(counts):
-    state, lines = fll.State(), []
-    for index, count in enumerate(counts):
-        after = fll.step(state, count, 91)
+def synthetic_log(counts, n=91):
+    """Reads that follow the model, each window opening when the last one's
+    read and rests are over."""
+    state, lines, open_ns = fll.State(), [], 100.0
+    for count in counts:
+        after = fll.step(state, count, n)
         gate = GATE_S if state.searching else GATE_T
-        lines.append(read_line(1000.0 * (index + 1), gate, count, state.code, after.code))
+        flags = f"{int(after.locked)} {int(after.slow)} {int(after.fast)}"
+        lines.append(read_line(open_ns + gate + 200.0, gate, count, state.code, after.code, flags=flags, open_ns=open_ns))
+        open_ns += after.windows_to_next_count * (state.window + fll.WINDOW_OVERHEAD) * fll_rtl.REF_NS
         state = after
     return lines
+
+
+def test_judge_checks_the_rests_after_a_lock():
+    # channel 1 on the straight law until the lock, then two more counted windows
+    law = np.array(CASE.law_mhz) * 1e6
+    counts = [window.count for window in fll.lock(law, 91).windows]
+    case = fll_rtl.Case(**{**vars(CASE), "expect": {"code": [0, 63], "reads": 3, "locked": True}})
+    lines = synthetic_log(counts + counts[-1:] * 2)
+    assert fll_rtl.judge(case, fll_rtl.read_log(log_text(lines))) == []
+    # the window after the lock counted at once, with no rest
+    fields = lines[-1].split()
+    early = float(fields[2]) - 3 * (fll.TRACK_WINDOW + fll.WINDOW_OVERHEAD) * fll_rtl.REF_NS
+    lines[-1] = read_line(float(fields[1]), GATE_T, int(fields[5]), int(fields[6]), int(fields[7]),
+                          flags=" ".join(fields[8:]), open_ns=early)
+    misses = fll_rtl.judge(case, fll_rtl.read_log(log_text(lines)))
+    assert any("since the last counted window, model 2076" in miss for miss in misses)
 
 
 def test_read_log_parses_reads_and_the_end():
@@ -380,3 +400,16 @@ def test_locked_loop_compare_follows_the_rtl_counts():
     assert count_error == max(abs(c - fll.window_count(law[code], 8, 0.5)) for _, _, c, code in windows)
     wrong = [(400.0, True, 46, 32), (800.0, True, 44, 16)]
     assert locked_loop.compare(wrong, law)[1] == 1
+
+
+def test_netlist_gives_an_open_output_a_net_of_its_own():
+    pins = logic_netlist.cell_pins(CELLS)
+    cells = {"load": {"type": "sg13g2_inv_1", "connections": {"A": [2]}}}
+    modules = design(cells)
+    modules["modules"]["sg13g2_inv_1"] = {"ports": {"A": {"direction": "input"}, "Y": {"direction": "output"}}}
+    text = logic_netlist.spice_netlist(modules, pins, "npath_fll")
+    assert "x0 open_0_y clk vdd vss sg13g2_inv_1" in text.splitlines()
+    # an open input stays an error with the directions known
+    modules["modules"]["npath_fll"]["cells"] = {"load": {"type": "sg13g2_inv_1", "connections": {"Y": [4]}}}
+    with pytest.raises(logic_netlist.NetlistError, match="pin A unconnected"):
+        logic_netlist.spice_netlist(modules, pins, "npath_fll")
