@@ -54,17 +54,21 @@ $(LAYOUTS) &: $(CELLS:%=layout/%.tcl) layout/extblock.py
 	done
 	for gds in $(LAYOUTS); do python3 layout/extblock.py $$gds; done
 
-# Loop logic: the stock flow's synthesis to the kit's cells, then a SPICE
-# netlist of those cells with the kit's pin order for the locked benches
+# Loop logic: the stock flow from RTL to the routed GDS, then a SPICE netlist
+# of the routed cells with the kit's pin order for the locked benches and the
+# top's LVS. Two flow threads, so that a two-core machine is not
+# oversubscribed.
 logic: build/logic/npath_fll.spice build/logic/npath_fll_cosim.vvp
 
-build/logic/npath_fll.v: rtl/npath_fll.sv flow/config.mk flow/constraint.sdc
+build/logic/npath_fll.v build/logic/npath_fll.gds &: rtl/npath_fll.sv flow/config.mk flow/constraint.sdc \
+    flow/pins.tcl flow/make_tracks.tcl flow/fastroute.tcl
 	@mkdir -p build/logic
 	rm -rf $(LOGIC_WORK)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
-	  WORK_HOME=$(LOGIC_WORK) NPATH_ROOT=$(CURDIR) synth > build/logic/synth.log 2>&1 || \
-	  { tail -20 build/logic/synth.log; exit 1; }
-	cp $(LOGIC_RESULTS)/1_2_yosys.v $@
+	  WORK_HOME=$(LOGIC_WORK) NPATH_ROOT=$(CURDIR) NUM_CORES=2 finish > build/logic/flow.log 2>&1 || \
+	  { tail -30 build/logic/flow.log; exit 1; }
+	cp $(LOGIC_RESULTS)/6_final.v build/logic/npath_fll.v
+	cp $(LOGIC_RESULTS)/6_final.gds build/logic/npath_fll.gds
 
 build/logic/npath_fll.spice: build/logic/npath_fll.v npath/logic_netlist.py
 	yosys -q -p "read_liberty -lib $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \

@@ -1,31 +1,29 @@
 #!/usr/bin/env bash
-# Loop logic through the kit's stock ORFS flow, then its slack at each
-# library corner with a 5% derate, and the router's violations
+# The routed loop logic's violations, its slack at each library corner with
+# a 5% derate, and its power while tracking
 set -euo pipefail
 
 root=$(pwd)
 run=${SIGNOFF_DIR:-$root/build/fll_flow}
-work=$run/orfs
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 platform=$flow_home/platforms/ihp-sg13g2
+work=$root/build/logic/orfs
 results=$work/results/ihp-sg13g2/npath_fll/base
 reports=$work/reports/ihp-sg13g2/npath_fll/base
 mkdir -p "$run"
 
-for tool in make openroad yosys; do
+for tool in openroad iverilog vvp; do
   command -v "$tool" > /dev/null || { echo "fll_flow: $tool is not on PATH" >&2; exit 1; }
 done
 
-# Two flow threads, so that a two-core machine is not oversubscribed
-if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-     NPATH_ROOT="$root" NUM_CORES=2 finish > "$run/flow.log" 2>&1; then
-  tail -30 "$run/flow.log" >&2
-  echo "fll_flow: the flow failed, see $run/flow.log" >&2
-  exit 1
-fi
-for file in "$results/6_final.odb" "$results/6_final.sdc" "$reports/5_route_drc.rpt"; do
-  [ -f "$file" ] || { echo "fll_flow: the flow left no $file" >&2; exit 1; }
+# The flow itself runs once in the build ('make logic'), whose routed GDS the
+# locked filter's top cell places; this bench judges what it left.
+for file in "$results/6_final.odb" "$results/6_final.sdc" "$results/6_final.spef" \
+            "$results/6_final.v" "$reports/5_route_drc.rpt"; do
+  [ -f "$file" ] || { echo "fll_flow: the flow left no $file; run 'make logic'" >&2; exit 1; }
 done
+[ "$results/6_final.odb" -nt "$root/rtl/npath_fll.sv" ] || {
+  echo "fll_flow: the routed logic is older than rtl/npath_fll.sv; run 'make logic'" >&2; exit 1; }
 
 # The router's report lists one violation a 'violation type' line; an empty
 # report is a clean route.
