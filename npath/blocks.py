@@ -52,33 +52,62 @@ def spice_value(text):
     return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
-def net_capacitance(netlist, cell):
-    """Extracted capacitance on each net of one subcircuit, couplings counted to ground."""
+def cell_body(netlist, cell):
     text = Path(netlist).read_text()
     body = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S | re.I)
     if not body:
         raise MeasurementError(f"{netlist}: no {cell}")
-    totals = {}
-    for line in body.group(0).splitlines():
+    return body.group(0)
+
+
+def pair_capacitance(netlist, cell):
+    """Extracted capacitance between each pair of nets of one subcircuit, keyed by the sorted pair."""
+    pairs = {}
+    for line in cell_body(netlist, cell).splitlines():
         fields = line.split()
         if len(fields) == 4 and fields[0][0] in "Cc":
-            value = spice_value(fields[3])
-            for net in fields[1:3]:
-                totals[net] = totals.get(net, 0.0) + value
+            pair = tuple(sorted(fields[1:3]))
+            pairs[pair] = pairs.get(pair, 0.0) + spice_value(fields[3])
+    return pairs
+
+
+def net_capacitance(netlist, cell):
+    """Extracted capacitance on each net of one subcircuit, couplings counted to ground."""
+    totals = {}
+    for pair, value in pair_capacitance(netlist, cell).items():
+        for net in pair:
+            totals[net] = totals.get(net, 0.0) + value
     return totals
 
 
 def wire_loads(netlist):
-    """The wiring between the leaves: each joining net's capacitance in the drawn core, less its leaves'."""
+    """The wiring between the leaves: what the drawn core carries on each joining net, less its leaves.
+
+    A coupling between two joining nets stays a coupling, keyed by the pair,
+    because neighbouring taps swing against each other and a coupling lumped
+    to ground runs the ring fast. The rest of each net goes to ground."""
     core = net_capacitance(netlist, "npath_core")
-    leaves = [net_capacitance(netlist, cell) for cell in LEAVES]
     if not core:
         raise MeasurementError(f"{netlist}: npath_core carries no extracted capacitance")
+    leaves = [net_capacitance(netlist, cell) for cell in LEAVES]
+    core_pairs = pair_capacitance(netlist, "npath_core")
+    leaf_pairs = [pair_capacitance(netlist, cell) for cell in LEAVES]
+
+    couplings = {}
+    for pair in core_pairs:
+        if pair[0] != pair[1] and set(pair) <= set(JOINS):
+            extra = core_pairs[pair] - sum(leaf.get(pair, 0.0) for leaf in leaf_pairs)
+            if extra > 0:
+                couplings[pair] = extra
+
     loads = {}
     for net in JOINS:
         if net not in core:
             raise MeasurementError(f"{netlist}: npath_core has no capacitance on {net}")
-        loads[net] = max(core[net] - sum(leaf.get(net, 0.0) for leaf in leaves), 0.0)
+        total = core[net] - sum(leaf.get(net, 0.0) for leaf in leaves)
+        coupled = sum(value for pair, value in couplings.items() if net in pair)
+        loads[net] = max(total - coupled, 0.0)
+    loads.update(couplings)
     return loads
 
 
@@ -87,7 +116,7 @@ def write_deck(bench, folder, header, netlist, params=None, name=None, loads=Non
 
     A schematic bank keeps its paths as subcircuits, so its inner nets are
     renamed from the extracted x1_a to x1.a. Wire loads go in as capacitors
-    to ground on the nets that the deck names."""
+    on the nets that the deck names, to ground or between two of them."""
     lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
     title, body = lines[0], "\n".join(lines[1:])
     for key, value in (params or {}).items():
@@ -97,11 +126,20 @@ def write_deck(bench, folder, header, netlist, params=None, name=None, loads=Non
     body = body.replace(".include ../", f".include {ROOT}/").replace("$ROOT/", f"{ROOT}/")
     if "xdut.x1_a" in body and not extracted_bank(netlist):
         body = re.sub(r"xdut\.x(\d)_", r"xdut.x\1.", body)
-    wires = ""
     circuit = "\n".join(line for line in body.split(".control")[0].splitlines() if not line.lstrip().startswith("*"))
-    for net, value in (loads or {}).items():
-        if re.search(rf"\s{net}(\s|$)", circuit, re.M):
-            wires += f"cwire_{net} {net} 0 {value:.6g}\n"
+    named = {net for pair in (loads or {}) for net in ([pair] if isinstance(pair, str) else pair)
+             if re.search(rf"\s{net}(\s|$)", circuit, re.M)}
+
+    # a coupling to a net that the deck leaves out goes to ground on the other
+    ground, couplings = {}, {}
+    for key, value in (loads or {}).items():
+        nets = [key] if isinstance(key, str) else [net for net in key if net in named]
+        if len(nets) == 2:
+            couplings[tuple(nets)] = value
+        elif nets and nets[0] in named:
+            ground[nets[0]] = ground.get(nets[0], 0.0) + value
+    wires = "".join(f"cwire_{net} {net} 0 {value:.6g}\n" for net, value in ground.items())
+    wires += "".join(f"cwire_{a}_{b} {a} {b} {value:.6g}\n" for (a, b), value in couplings.items())
     deck = Path(folder) / f"{name or bench}.sp"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{wires}{body}\n")
     return deck

@@ -90,18 +90,39 @@ def test_net_capacitance_of_leaf(cells):
 
 def test_wire_loads(cells):
     loads = femto(blocks.wire_loads(cells))
-    assert set(loads) == set(blocks.JOINS)
+    assert set(loads) == set(blocks.JOINS) | {("t1", "t2"), ("out", "p1")}
 
-    # core less ring and pulses on t1, less drivers on p1, less pulses and drivers on q1
-    assert loads["t1"] == pytest.approx(1.67 - 0.7 - 0.5, abs=1e-9)
-    assert loads["t2"] == pytest.approx(1.67 - 0.3, abs=1e-9)
-    assert loads["p1"] == pytest.approx(1.2 - 0.70488, abs=1e-9)
+    # couplings between joining nets, the core's less the leaves'
+    assert loads[("t1", "t2")] == pytest.approx(0.67 - 0.3, abs=1e-9)
+    assert loads[("out", "p1")] == pytest.approx(0.2, abs=1e-9)
+
+    # the rest to ground: core less ring and pulses on t1, less drivers on
+    # p1, less pulses and drivers on q1, each less its couplings
+    assert loads["t1"] == pytest.approx(1.67 - 0.7 - 0.5 - 0.37, abs=1e-9)
+    assert loads["t2"] == pytest.approx(1.67 - 0.3 - 0.37, abs=1e-9)
+    assert loads["p1"] == pytest.approx(1.2 - 0.70488 - 0.2, abs=1e-9)
     assert loads["q1"] == pytest.approx(1.8 - 0.5 - 0.70488, abs=1e-9)
-    assert loads["out"] == pytest.approx(1.2 - 0.25, abs=1e-9)
+    assert loads["out"] == pytest.approx(1.2 - 0.25 - 0.2, abs=1e-9)
     assert loads["p5"] == pytest.approx(1.0, abs=1e-9)
 
     # the bank alone carries more on in than the core does
     assert loads["in"] == 0.0
+
+    # split or lumped, the wiring adds up to the same, but for the 2 fF that
+    # the bank holds on in beyond the core
+    total = sum(femto(blocks.net_capacitance(cells, "npath_core"))[net] for net in blocks.JOINS)
+    leaves = sum(femto(blocks.net_capacitance(cells, cell)).get(net, 0.0) for cell in blocks.LEAVES for net in blocks.JOINS)
+    couplings = loads[("t1", "t2")] + loads[("out", "p1")]
+    assert sum(loads.values()) + couplings == pytest.approx(total - leaves + 2.0, abs=1e-9)
+
+
+def test_wire_loads_coupling_that_a_leaf_already_holds(tmp_path):
+    # the ring's own t1-t2 coupling exceeds the core's, so none is added
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS.replace("Cw1 t1 t2 3e-16", "Cw1 t1 t2 9e-16"))
+    loads = femto(blocks.wire_loads(path))
+    assert ("t1", "t2") not in loads
+    assert loads["t2"] == pytest.approx(0.77, abs=1e-9)
 
 
 def test_wire_loads_core_without_capacitance(tmp_path):
@@ -202,6 +223,18 @@ def test_write_deck_layout(bench):
     assert f".include {ROOT}/spice/npath_filter.spice" in lines
     assert not any(line.startswith(".include ../") for line in lines)
     assert lines[10:] == [line.replace(".include ../", f".include {ROOT}/") for line in BENCH.splitlines()[1:]]
+
+
+def test_write_deck_couplings(bench):
+    run, header, cells = bench
+    loads = {"p1": 1e-16, "q1": 2e-16, ("p1", "p2"): 3e-16, ("out", "q1"): 4e-16, ("t1", "t2"): 5e-16}
+    lines = blocks.write_deck("probe", run, header, cells, loads=loads).read_text().splitlines()
+
+    # both nets in the deck: a coupling; one: to ground on it; none: left out
+    assert "cwire_p1_p2 p1 p2 3e-16" in lines
+    assert "cwire_out out 0 4e-16" in lines
+    assert "cwire_p1 p1 0 1e-16" in lines
+    assert not any(" q1 " in line or " t1 " in line for line in lines if line.startswith("cwire_"))
 
 
 def test_write_deck_without_loads(bench):
