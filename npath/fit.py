@@ -191,6 +191,38 @@ def fit_clock(folder, vdd):
     return 1 / period, tuple(1 / p for p in periods), pulses
 
 
+# The extracted core's ring, against which the tuning law is checked
+
+# The tune node settles through its 1 kOhm after the ring starts, over about
+# 0.25 ns, so the core's short runs count periods only after CORE_START.
+CORE_START = 1e-9
+CORE_PERIODS = 3
+CORE_RECORDS = {"low": "core_low.dat", "mid": "core_mid.dat", "high": "core_high.dat"}
+
+
+def core_stop(frequency):
+    """Length of a core run that holds CORE_PERIODS whole periods after CORE_START, and a spare one."""
+    if not frequency > 0:
+        raise MeasurementError(f"ring frequency {frequency:.4g} Hz is not positive")
+    return CORE_START + (CORE_PERIODS + 1.2) / frequency
+
+
+def core_frequency(record, vdd):
+    """Ring frequency from the rises of t1 after CORE_START, over at least CORE_PERIODS periods."""
+    rises = crossings(record["time"], record["v(xcore.t1)"], vdd / 2, "rise")
+    rises = rises[rises >= CORE_START]
+    if rises.size < CORE_PERIODS + 1:
+        raise MeasurementError(f"the core's ring makes {rises.size} rising edges after "
+                               f"{CORE_START * 1e9:g} ns, at least {CORE_PERIODS + 1} needed")
+    return (rises.size - 1) / float(rises[-1] - rises[0])
+
+
+def fit_core(folder, vdd):
+    """The core's ring frequency at each tune point of TUNE_V."""
+    records = [read_wrdata(Path(folder) / CORE_RECORDS[name], ["v(xcore.t1)"]) for name in ("low", "mid", "high")]
+    return tuple(core_frequency(record, vdd) for record in records)
+
+
 # Noise
 
 def fit_noise(folder, temp_c):

@@ -182,6 +182,21 @@ def ring_law(tune_v, tune_hz, dac_v):
     return law_check(np.polyval(coefficients, dac_v))
 
 
+def law_offsets_pct(tune_v, tune_hz, core_v, core_hz):
+    """The tuning law against the extracted core's ring at the core's tune
+    points, in percent, and the one farthest from zero, sign kept."""
+    tune_v, tune_hz, core_v, core_hz = (np.asarray(a, dtype=float) for a in (tune_v, tune_hz, core_v, core_hz))
+    if tune_v.shape != (3,) or tune_hz.shape != (3,):
+        raise LoopError("the tuning law needs three tune points")
+    if core_v.shape != core_hz.shape or core_v.size == 0:
+        raise LoopError("the core's tune points and frequencies do not pair up")
+    if not (np.isfinite(core_hz).all() and (core_hz > 0).all()):
+        raise LoopError("the core's ring frequencies must be positive")
+    law = np.polyval(np.polyfit(tune_v, tune_hz, 2), core_v)
+    offsets = 100 * (law / core_hz - 1)
+    return offsets, float(offsets[np.argmax(np.abs(offsets))])
+
+
 def in_range_target(law_hz):
     """The N nearest the middle of the law's frequency range."""
     law = law_check(law_hz)

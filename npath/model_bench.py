@@ -9,7 +9,7 @@ import numpy as np
 
 from npath import fll, model
 from npath.blocks import run_deck, signoff_environment, wire_loads, write_deck
-from npath.fit import TUNE_V, fit_clock, fit_noise, fit_terms
+from npath.fit import CORE_RECORDS, TUNE_V, core_stop, fit_clock, fit_core, fit_noise, fit_terms
 from npath.measure import MeasurementError, read_wrdata
 
 BANK_RECORDS = [f"dc{k}.dat" for k in range(1, 6)] + [f"ac{k}.dat" for k in range(1, 6)] + \
@@ -43,6 +43,19 @@ def loop_law(folder, header, netlist, tune_v, tune_hz):
     """Ring frequency at each code: the DAC's block run, then dac_law."""
     run_deck(write_deck("model_dac", folder, header, netlist), ["dac_levels.dat"])
     return dac_law(folder, tune_v, tune_hz)
+
+
+def law_against_core(folder, header, netlist, vdd, tune_hz):
+    """The tuning law against short ring runs of the whole extracted core at
+    the same tune points, each run as long as the law's own period asks."""
+    stops = {f"stop_{name}": f"{core_stop(hz):.4g}" for name, hz in zip(("low", "mid", "high"), tune_hz)}
+    run_deck(write_deck("model_core", folder, header, netlist, stops), list(CORE_RECORDS.values()))
+    core_hz = fit_core(folder, vdd)
+    offsets, worst = fll.law_offsets_pct(TUNE_V, tune_hz, TUNE_V, core_hz)
+    figures = {f"law_offset_{name}_pct": offset for name, offset in zip(("low", "mid", "high"), offsets)}
+    figures["law_offset_pct"] = worst
+    figures["core_fc_ghz"] = core_hz[1] / 1e9
+    return figures
 
 
 def dac_law(folder, tune_v, tune_hz):
@@ -167,6 +180,7 @@ def model_figures(folder, header, netlist, vdd, temp):
 
     levels, law = loop_law(folder, header, netlist, terms.tune_v, terms.tune_hz)
     figures.update(loop_figures(levels, law))
+    figures.update(law_against_core(folder, header, netlist, vdd, terms.tune_hz))
 
     record = terms_record(terms)
     record["dac_levels"] = list(levels)
@@ -191,7 +205,7 @@ def main():
             return 0
         figures, _ = model_figures(folder, header, netlist, corner_value("SIGNOFF_VDD"), corner_value("SIGNOFF_TEMP"))
         print_figures(figures)
-    except (MeasurementError, model.ModelError) as error:
+    except (MeasurementError, model.ModelError, fll.LoopError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print(f"model: {NOISE_NOTE}")

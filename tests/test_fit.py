@@ -201,3 +201,54 @@ def test_pulse_without_two_whole_pulses():
     time = np.arange(0, 0.5e-9, 0.1e-12)
     with pytest.raises(MeasurementError, match="whole pulses"):
         fit.fit_pulse(time, pulse.voltage(time, PERIOD), PERIOD, 0.2e-9)
+
+
+# The extracted core's ring
+
+def settling_ring(stop, period, early_period=300e-12, settled_from=0.9e-9, step=0.5e-12):
+    """t1 of a ring that starts slow and runs at period after settled_from."""
+    time = np.arange(0, stop, step)
+    phase = np.where(time < settled_from, time / early_period, settled_from / early_period + (time - settled_from) / period)
+    return time, VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+
+
+def write_core_record(path, time, v):
+    lines = [" time             v(xcore.t1)     "] + [f" {t: .9e} {x: .9e}" for t, x in zip(time, v)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def test_core_stop_holds_the_periods():
+    assert fit.core_stop(3.5e9) == pytest.approx(1e-9 + 4.2 / 3.5e9)
+    assert fit.core_stop(2.2e9) > fit.core_stop(3.5e9)
+    with pytest.raises(MeasurementError, match="not positive"):
+        fit.core_stop(0.0)
+
+
+def test_core_frequency_counts_only_settled_periods():
+    time, v = settling_ring(fit.core_stop(3.51e9), 1 / 3.51e9)
+    record = {"time": time, "v(xcore.t1)": v}
+    assert fit.core_frequency(record, VDD) == pytest.approx(3.51e9, rel=1e-6)
+
+    # cut before three whole periods after the start
+    short = time < 1.8e-9
+    with pytest.raises(MeasurementError, match="at least 4 needed"):
+        fit.core_frequency({"time": time[short], "v(xcore.t1)": v[short]}, VDD)
+
+
+def test_core_frequencies_at_the_three_tune_points(tmp_path):
+    for name, hz in (("low", 3.74e9), ("mid", 3.51e9), ("high", 3.32e9)):
+        write_core_record(tmp_path / f"core_{name}.dat", *settling_ring(fit.core_stop(hz), 1 / hz))
+    assert fit.fit_core(tmp_path, VDD) == pytest.approx((3.74e9, 3.51e9, 3.32e9), rel=1e-6)
+
+    (tmp_path / "core_high.dat").unlink()
+    with pytest.raises(MeasurementError, match="core_high.dat"):
+        fit.fit_core(tmp_path, VDD)
+
+
+def test_core_record_with_another_net(tmp_path):
+    for name in ("low", "mid", "high"):
+        write_core_record(tmp_path / f"core_{name}.dat", *settling_ring(2.5e-9, 1 / 3.5e9))
+    path = tmp_path / "core_mid.dat"
+    path.write_text(path.read_text().replace("v(xcore.t1)", "v(xcore.t2)", 1))
+    with pytest.raises(MeasurementError, match="header"):
+        fit.fit_core(tmp_path, VDD)

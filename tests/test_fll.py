@@ -380,3 +380,42 @@ def test_locked_loop_compare_follows_the_rtl_counts():
     assert count_error == max(abs(c - fll.window_count(law[code], 8, 0.5)) for _, _, c, code in windows)
     wrong = [(400.0, True, 46, 32), (800.0, True, 44, 16)]
     assert locked_loop.compare(wrong, law)[1] == 1
+
+
+# The tuning law against the extracted core
+
+TUNE_V = (0.7, 0.95, 1.2)
+LAW_HZ = (3.74e9, 3.51e9, 3.32e9)
+
+
+def test_law_offset_at_each_tune_point():
+    core = (3.74e9 / 1.001, 3.51e9 / 0.998, 3.32e9)
+    offsets, worst = fll.law_offsets_pct(TUNE_V, LAW_HZ, TUNE_V, core)
+    assert offsets == pytest.approx([0.1, -0.2, 0.0], abs=1e-9)
+    assert worst == pytest.approx(-0.2, abs=1e-9)
+
+
+def test_law_offset_between_the_tune_points():
+    # a straight law read halfway between two of its points
+    law_hz = (3.8e9, 3.55e9, 3.3e9)
+    offsets, _ = fll.law_offsets_pct(TUNE_V, law_hz, (0.825,), (3.675e9 / 1.003,))
+    assert offsets == pytest.approx([0.3], abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(0.25, -0.1), (-0.1, 0.25), (-0.25, 0.1), (0.1, -0.25)])
+def test_law_offset_worst_is_the_farthest_from_zero_in_either_order(low, high):
+    core = (LAW_HZ[0] / (1 + low / 100), LAW_HZ[1], LAW_HZ[2] / (1 + high / 100))
+    _, worst = fll.law_offsets_pct(TUNE_V, LAW_HZ, TUNE_V, core)
+    farthest = low if abs(low) > abs(high) else high
+    assert worst == pytest.approx(farthest, abs=1e-9)
+
+
+def test_law_offset_refuses_what_it_cannot_compare():
+    with pytest.raises(fll.LoopError):
+        fll.law_offsets_pct(TUNE_V[:2], LAW_HZ[:2], TUNE_V, LAW_HZ)
+    with pytest.raises(fll.LoopError):
+        fll.law_offsets_pct(TUNE_V, LAW_HZ, TUNE_V, LAW_HZ[:2])
+    with pytest.raises(fll.LoopError):
+        fll.law_offsets_pct(TUNE_V, LAW_HZ, TUNE_V, (3.7e9, 0.0, 3.3e9))
+    with pytest.raises(fll.LoopError):
+        fll.law_offsets_pct(TUNE_V, LAW_HZ, TUNE_V, (3.7e9, np.nan, 3.3e9))
