@@ -274,6 +274,53 @@ less what the leaves already carry, and hangs it on that net in its block
 runs (15 fF in all at tt). The same run then gives 3.56 GHz, 1.3% above the
 core, and the model's centre gain moved from -1.34 to -1.14 dB.
 
+Tap couplings lumped to ground ran the model's ring fast
+--------------------------------------------------------
+
+With the wiring hung on each joining net as capacitance to ground, the
+clock path's block runs still gave 3.557 GHz at tt and 0.95 V of tune
+against 3.513 GHz for the whole extracted core, and the tuning law sat 1.24,
+1.27 and 1.29% above the core at 0.7, 0.95 and 1.2 V. The loop locks within
++-0.3%, so its codes and locked error came from another ring. Both figures
+come from ``signoff sim signoff/npath.toml model --corner tt --samples 0``
+(extracted leaves, and the extracted core's ring run that the bench now
+makes).
+
+The two netlists hold the same devices, and every net inside a leaf carries
+the same capacitance in the core as in the leaf, so the difference is in the
+wiring between the leaves. Each candidate was measured by hand-run decks on
+that run's extracted cells at tt, as the change of the core's ring at
+0.95 V when the candidate is put in the form that the block runs had:
+
+=================================================  ================  ===========
+Candidate                                          In the core       Ring moves
+=================================================  ================  ===========
+tap-to-tap coupling, lumped to ground              3.3 fF in all     +1.23%
+en_ring and sleep from ideal sources, not the
+power-down block                                   9 and 7 fF wire   +0.037%
+everything else together (tap-to-supply wiring,
+the clock tap's ck and ck_en, the tune node's
+wiring, the pulse generator's load on the taps)    see below         -0.002%
+=================================================  ================  ===========
+
+Neighbouring taps are joined by about 1 fF each (t1 to t2, t3 to t4 and t4
+to t5) on their routes to the pulse generator. Neighbouring taps swing
+against each other, so such a coupling loads both taps more than the same
+capacitance to ground would. The taps' wiring to vss and vdd is a true
+ground for a ring with ideal supplies (the extraction has no resistance).
+``ck_en`` is held low and ``ck`` high while the filter runs, so their 1.6
+and 1.3 fF are ground as well. The tune node gains only 0.06 fF in the core,
+and both runs feed it through 1 kOhm. The pulse generator's own nets carry
+the same capacitance in the core as in its leaf.
+
+The block runs now keep every coupling between two joining nets as a
+capacitor between them, and hang only the rest of each net to ground. The
+law then sits 0.030, 0.035 and 0.037% above the core at tt, and at most
+0.075% (ss_cold) over the five corners. What is left is the power-down
+block's output, which is not an ideal source for the ring's NAND. The model
+bench prints the law's offset from short ring runs of the extracted core at
+every corner, and the ``law_offset`` row holds it within +-0.3%.
+
 A single tone at fc measured the wrong gain
 -------------------------------------------
 
