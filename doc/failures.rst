@@ -396,7 +396,7 @@ other. Hand-run decks of the DAC schematic with the ring schematic stopped and
 a 0.1 pF route gave these start times, from en rising at code 32 until tune
 stays within half a step:
 
-=========================== ========== ======= 
+=========================== ========== ======= =======
 Switch widths, code0 to 5   String     tt      ss_hot
 =========================== ========== ======= =======
 6, 8, 12, 16, 24, 32 um     7.8 kohm   11.7 ns 13.5 ns
