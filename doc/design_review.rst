@@ -327,6 +327,22 @@ extracted leaves.
        cells in Icarus through d_cosim, because at transistor level it
        costs about twenty times the core a time point; the locked sleep
        bench runs it at transistor level.
+   * - L2
+     - The clock path's block runs gave a ring 1.3% faster than the whole
+       extracted core (3.557 against 3.513 GHz at tt), four times the
+       loop's +-0.3% lock tolerance, so the loop model's codes and locked
+       error belonged to another ring.
+     - major
+     - The block runs keep each coupling between two of the core's joining
+       nets as a capacitor between them, where they had lumped it to
+       ground. Neighbouring taps swing against each other, and their 3.3 fF
+       of coupling made all of the offset but 0.04%, which comes from the
+       power-down block driving the ring's enable.
+     - law_offset row on the model bench, from short ring runs of the
+       extracted core at 0.7, 0.95 and 1.2 V of tune, at every corner
+     - Closed. The law sits 0.037% above the core at tt and at most 0.075%
+       (ss_cold) over the five corners (model bench, ``signoff sim
+       signoff/npath.toml model --samples 0`` at each corner).
 
 Crossings
 ---------
