@@ -119,8 +119,9 @@ listens for a window or longer.
 
 The loop model (`npath/fll.py`) is the same algorithm on counts. The model
 bench gives it the ring's frequency at every code, from the tuning law of the
-clock path's block runs taken at the DAC's 64 levels into the ring's tune
-node (operating points with the ring stopped, since its PMOS sources sit on
+clock path's block runs (held within 0.3% of the extracted core's ring at
+every corner by the `law_offset` row) taken at the DAC's 64 levels into the
+ring's tune node (operating points with the ring stopped, since its PMOS sources sit on
 vdd and bias the wells either way), and it gives the locked frequency, its error, the flag and the lock
 time at each corner, for N = 91 and for the N in the middle of that corner's
 range. The count of each window carries its quantisation, and the locked
@@ -180,10 +181,14 @@ gate sweeps and ac runs of the bank for each path's switch laws, R1, R2, C1,
 C2 and the input and output node capacitances, and the ring, pulse generator,
 drivers and bank together at 0.7, 0.95 and 1.2 V of tune for the ring's
 frequency, its tuning law and the five gate waveforms. The wiring between the
-leaves comes from the core's extraction as capacitance to ground on each
-joining net. The bench never runs the whole circuit. It prints the rejection
-at fc +- 1.5 GHz, the centre gain, the -3 dB band, the group-delay variation
-across it and a noise figure. The noise figure is an estimate: `.noise` of one
+leaves comes from the core's extraction. A coupling between two joining nets
+stays a capacitor between them, because neighbouring taps swing against each
+other, and the rest of each net's wiring goes to ground. The whole core runs
+only as a ring, for three periods after it settles at each tune point, so
+that the bench can print how far the tuning law sits from the extracted core
+(`law_offset_pct`, 0.037% at tt and at most 0.075% at ss_cold). It prints
+the rejection at fc +- 1.5 GHz, the centre gain, the -3 dB band, the
+group-delay variation across it and a noise figure. The noise figure is an estimate: `.noise` of one
 path of the extracted bank with its gate held at the fitted pulse peak, times
 the source noise that the clock harmonics fold onto fc in the model.
 
@@ -296,8 +301,10 @@ estimated wire loads), and the loop logic as the kit's cells from its
 synthesised netlist. The `locked` bench runs that netlist in Icarus through
 d_cosim; the `locked_sleep` bench runs it at transistor level. Rows marked
 model come from the loop model on the model bench's block runs of the same
-corner. The locked bench's figures at every corner are from `signoff sim
-signoff/npath.toml locked --samples 0` on the same commit.
+corner, from `signoff sim signoff/npath.toml model --samples 0` at each corner
+once the block runs kept the taps' couplings. The locked bench's figures at
+every corner are from `signoff sim signoff/npath.toml locked --samples 0` on
+the same commit.
 
 | Figure | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
@@ -307,9 +314,10 @@ signoff/npath.toml locked --samples 0` on the same commit.
 | Tune at code 32 after reset | 0.930 to 0.940 V at tt | 0.935 V | | locked bench |
 | Insertion loss and rejection at code 32 | reported | 1.21 dB, 16.5 dB | 2.97 dB (ff_hot), 12.0 dB (ss_hot) | locked bench |
 | Power-down VDD current, ref running, lock_en high | at most 7 uA at ff_hot | | 6.80 uA (ff_hot) | locked_sleep bench (logic at transistor level) |
-| Locked error, N in the middle of the corner's range | within +-0.3% | 0.17% (N = 94) | 0.20% (ss_hot, N = 59) | model bench (model) |
-| Locked error, N = 91 | within +-0.3% at tt | 0.10% (code 42) | | model bench (model) |
-| Lock time from lock_en | 150 us budget | 95 us | 95 us | model bench (model) |
+| Tuning law against the extracted core's ring, worst of 0.7, 0.95 and 1.2 V | within +-0.3% | +0.037% | +0.075% (ss_cold) | model bench (model and extracted core) |
+| Locked error, N in the middle of the corner's range | within +-0.3% | 0.05% (N = 92) | 0.20% (ss_hot, N = 58) | model bench (model) |
+| Locked error, N = 91 | within +-0.3% at tt | 0.10% (code 36) | | model bench (model) |
+| Lock time from lock_en | 150 us budget | 95 us (N = 91), 109 us (N = 92) | 109 us (ss_cold) | model bench (model) |
 | Prescaler, division over 64 ckdiv periods at 0.7 V tune | exactly 16 | 0 cycles off | 0 at every corner | prescaler bench |
 | Prescaler power while dividing, and with ck held | reported | 168 uW, 0.8 nA | 318 uW (ff_cold), 46 nA (ff_hot) | prescaler bench |
 | DAC smallest step over 64 codes | monotonic | 8.55 mV | 7.24 mV (ss_hot) | tunedac bench |
@@ -354,21 +362,22 @@ this reach table for channel 1:
 ```
 temp C  vdd V   code 0 MHz  code 63 MHz  N = 91
 ------  -----   ----------  -----------  ------------------------
-   -40   1.14       3526.2       3061.3  locked at code 3, +0.19%
-   -40   1.20       3942.8       3441.5  locked at code 55, +0.05%
-   -40   1.26       4351.6       3818.7  fast, +9.3% off
-    27   1.14       3461.8       3020.6  slow, -0.9% off
-    27   1.20       3828.4       3358.5  locked at code 42, +0.10%
-    27   1.26       4185.8       3691.7  fast, +5.6% off
-    85   1.14       3400.5       2985.5  slow, -2.7% off
-    85   1.20       3726.3       3289.3  locked at code 30, +0.21%
-    85   1.26       4041.4       3587.4  fast, +2.7% off
+   -40   1.14       3482.9       3022.2  slow, -0.3% off
+   -40   1.20       3895.3       3398.3  locked at code 48, +0.22%
+   -40   1.26       4300.2       3771.7  fast, +7.9% off
+    27   1.14       3420.1       2982.6  slow, -2.1% off
+    27   1.20       3783.0       3317.0  locked at code 36, +0.10%
+    27   1.26       4137.0       3646.8  fast, +4.4% off
+    85   1.14       3360.1       2948.4  slow, -3.8% off
+    85   1.20       3682.6       3249.0  locked at code 24, +0.23%
+    85   1.26       3994.7       3544.1  fast, +1.4% off
 ```
 
 So at tt the loop holds channel 1 from -40 to 85 C at 1.2 V, and at 1.14 V
-only at -40 C; a supply 5% off moves the ring by more than the tune range at
-the other temperatures. The in-range N of each point locks within 0.25%.
-The table took 441 CPU seconds (nine runs).
+it misses even at -40 C, by 0.3%; a supply 5% off moves the ring by more
+than the tune range. The in-range N of each point locks within 0.26%.
+The table comes from the block runs with the taps' couplings kept, and took
+441 CPU seconds (nine runs) before that change.
 
 `make locked-loop CORNER=tt` runs the closed loop on transistors: the
 extracted core, the prescaler and the DAC schematics, and the RTL in Icarus
@@ -385,8 +394,9 @@ each a code update of the search, and the codes and counts were:
 
 The code then went to 36, as the model gives, and no window differed from
 the model, which also gives 32, 48, 40 and 36 on its own counts. The counts
-are within one of the model's, which runs its ring about 1.3% faster than
-the extracted core. The run took 3,848 CPU seconds (68 minutes wall). The
+are within one of the model's, whose law then ran the ring about 1.3% faster
+than the extracted core, before the block runs kept the taps' couplings.
+The run took 3,848 CPU seconds (68 minutes wall). The
 comparison printed at the end of that run misread the logged code as the
 code after each read; the figures above are from the same run's log read
 again with the corrected comparison (`python3 -m npath.locked_loop --compare
@@ -501,8 +511,9 @@ On one ngspice thread at tt, the tuning bench on the extracted core (three
 6 ns runs at a 1 ps step) takes 74 s. The filter bench (a 5 ns run and two
 14 ns runs) and the agreement bench now step by at most 4 ps, which halves
 the 128 s and three minutes that they took at 1 ps (measured on the
-filter bench's schematic). The model bench took 52 s at tt with the DAC's 64
-operating points in it. These are user
+filter bench's schematic). The model bench took 84 s at tt, of which about
+29 s are the extracted core's three short ring runs that check the tuning
+law (56 s without them). These are user
 times of `signoff sim signoff/npath.toml BENCH --corner tt --samples 0`,
 several at a time on eight cores.
 
