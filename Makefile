@@ -17,6 +17,9 @@ FLOW_HOME ?= /opt/orfs/flow
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_WORK := $(abspath build/logic/orfs)
 LOGIC_RESULTS := $(LOGIC_WORK)/results/ihp-sg13g2/npath_fll/base
+# The logic's ports in the order of the RTL, as the top level connects them
+LOGIC_PORTS := ref_clk rst_n en lock_en target0 target1 target2 target3 target4 target5 target6 target7 \
+  ckdiv code0 code1 code2 code3 code4 code5 ck_en locked slow fast
 
 .PHONY: all netlist layout logic sim test power plots bandwidth sweep output-node model-mismatch datasheet crossings reach locked-loop clean
 
@@ -74,7 +77,7 @@ build/logic/npath_fll.spice: build/logic/npath_fll.v npath/logic_netlist.py
 	yosys -q -p "read_liberty -lib $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
 	  read_verilog $<; hierarchy -top npath_fll; write_json build/logic/npath_fll.json"
 	$(PYTHON) -m npath.logic_netlist build/logic/npath_fll.json \
-	  $(STDCELLS)/spice/sg13g2_stdcell.spice --out $@
+	  $(STDCELLS)/spice/sg13g2_stdcell.spice --ports "$(LOGIC_PORTS)" --out $@
 
 # The same netlist as kit cells in Icarus, for d_cosim in ngspice
 build/logic/npath_fll_cosim.vvp: benches/npath_fll_cosim.v build/logic/npath_fll.v

@@ -70,13 +70,22 @@ def direction(modules, kind, pin):
     return port["direction"] if port else None
 
 
-def spice_netlist(design, pins, top):
-    """The top module as a SPICE subcircuit of kit cells, supplies vdd and vss last."""
+def spice_netlist(design, pins, top, ports=None):
+    """The top module as a SPICE subcircuit of kit cells, supplies vdd and vss last.
+
+    ports gives the subcircuit's port order, which must name every port bit
+    once, because the routed netlist lists its ports in an order of its own
+    and the level above connects by position."""
     modules = design.get("modules", {})
     if top not in modules:
         raise NetlistError(f"no module {top} in the netlist")
     module = modules[top]
     names, order = port_nets(module)
+    if ports is not None:
+        if sorted(ports) != sorted(order):
+            extra, missing = sorted(set(ports) - set(order)), sorted(set(order) - set(ports))
+            raise NetlistError(f"the port order names {extra or 'no other'} and lacks {missing or 'none'}")
+        order = list(ports)
 
     def net(bit):
         if bit == "0":
@@ -122,12 +131,14 @@ def main():
     parser.add_argument("json", type=Path)
     parser.add_argument("cells", type=Path, help="the kit's standard-cell SPICE library")
     parser.add_argument("--top", default="npath_fll")
+    parser.add_argument("--ports", help="the subcircuit's port bits in order, separated by spaces")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()
     try:
         design = json.loads(args.json.read_text())
         library = args.cells.read_text()
-        text = spice_netlist(design, cell_pins(library), args.top)
+        ports = args.ports.split() if args.ports else None
+        text = spice_netlist(design, cell_pins(library), args.top, ports)
         count = len(re.findall(r"^x", text, re.M))
         # The kit's subcircuits of the cells used follow, because a bench
         # gets only the cells that its configuration lists.

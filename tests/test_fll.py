@@ -452,3 +452,14 @@ def test_law_offset_refuses_what_it_cannot_compare():
         fll.law_offsets_pct(TUNE_V, LAW_HZ, TUNE_V, (3.7e9, 0.0, 3.3e9))
     with pytest.raises(fll.LoopError):
         fll.law_offsets_pct(TUNE_V, LAW_HZ, TUNE_V, (3.7e9, np.nan, 3.3e9))
+
+
+def test_netlist_takes_the_port_order_given():
+    cells = {"inverter": {"type": "sg13g2_inv_1", "connections": {"A": [2], "Y": [4]}}}
+    pins = logic_netlist.cell_pins(CELLS)
+    text = logic_netlist.spice_netlist(design(cells), pins, "npath_fll", ["code1", "rst_n", "code0", "clk"])
+    assert text.splitlines()[1] == ".subckt npath_fll code1 rst_n code0 clk vdd vss"
+    with pytest.raises(logic_netlist.NetlistError, match="lacks \\['code1'\\]"):
+        logic_netlist.spice_netlist(design(cells), pins, "npath_fll", ["rst_n", "code0", "clk"])
+    with pytest.raises(logic_netlist.NetlistError, match="names \\['en'\\]"):
+        logic_netlist.spice_netlist(design(cells), pins, "npath_fll", ["code1", "rst_n", "code0", "clk", "en"])
