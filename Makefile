@@ -2,13 +2,15 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-# The tune DAC and the prescaler have no layout yet, so they are netlisted but
+# DRAWN are the core's leaves. The tune DAC is drawn apart, for the level
+# above the core. The prescaler has no layout yet, so it is netlisted but
 # not drawn.
 DRAWN := npath_bank npath_ring npath_pulses npath_drivers npath_powerdown
-LEAVES := $(DRAWN) npath_tunedac npath_prescaler
+APART := npath_tunedac
+LEAVES := $(DRAWN) $(APART) npath_prescaler
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := $(DRAWN) npath_core
+CELLS := $(DRAWN) $(APART) npath_core
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 BENCH ?= filter
 CORNER ?= tt
@@ -38,8 +40,8 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	  -o $(abspath $(@D)) $*.sch > $(abspath $(@D))/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-# Layout: one Magic run draws the five leaves, each from its own script,
-# and then the core, and writes every cell's .mag and .gds into
+# Layout: one Magic run draws the leaves, each from its own script, and
+# then the core, and writes every cell's .mag and .gds into
 # build/layout. Magic runs in that folder so its files stay there. The old
 # GDS files go first, because Magic exits cleanly even when a script fails.
 layout: $(LAYOUTS)

@@ -146,6 +146,11 @@ foreach leaf $leaves {
     draw_leaf $leaf
 }
 
+# Leaves for the level above the core, drawn and written but not placed here
+foreach leaf {npath_tunedac} {
+    draw_leaf $leaf
+}
+
 # Magic leaves the pSD implant of an rppd out of the GDS once the cell in
 # memory has gone into a GDS file before, so the core takes every leaf and
 # device as read back from its .mag. A leaf goes before its devices, which
