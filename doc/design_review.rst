@@ -327,6 +327,17 @@ extracted leaves.
        cells in Icarus through d_cosim, because at transistor level it
        costs about twenty times the core a time point; the locked sleep
        bench runs it at transistor level.
+   * - L4
+     - The DAC reaches half a step in 5.25 ns at ss_cold against its 5 ns
+       budget.
+     - minor
+     - Met by the drawn DAC, or recorded.
+     - tunedac bench at every corner, on the extracted DAC
+     - Open, recorded. The drawn DAC takes 4.75 ns at tt, 5.75 ns at
+       ss_cold and ss_hot and 4.0 ns at ff_cold and ff_hot. Wider switches
+       slowed it, and 5 ns at ss_cold needs about 38% more string current
+       (hand-run copies of the bench, design failures notes). Tune is
+       within 100 mV after 1.75 ns at every corner.
 
 Crossings
 ---------
@@ -371,3 +382,13 @@ the crossings.
      - 83 ps
      - 132 ps
      - 55 ps
+   * - tune DAC's smallest step over 64 codes, at least 0
+     - 8.55 mV
+     - 7.57 mV
+     - 7.32 mV
+     - 9.40 mV
+
+The tune DAC joined the crossings once it was drawn. Its row comes from its
+own bench alone (``signoff sim crossings/npath_crossings.toml dac --corner
+X`` at each crossing), the extracted DAC into the tune pin of the ring's
+schematic, and was met at every crossing.

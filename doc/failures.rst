@@ -554,3 +554,55 @@ cleared it (a probe of the sweep deck at tt, outside the repository). The
 locked bench's runs at ss failed the same way at 14 ns with d_cosim in the
 circuit although 14 ns is a whole number of its 4 ps steps, so those runs
 are stopped just past their end with ``stop when``, and end at 14.004 ns.
+
+Tune DAC layout, first DRC run
+------------------------------
+
+The first drawing of the tune DAC failed four kinds of DRC rule in the kit's
+deck. The gate bars of the tap and row switches are 0.16 um wide, under a
+Via1, so each gate landing now sits on a Metal1 pad grown from the bar away
+from the channel (V1.c, V1.c1). The tap switches half way up a column were
+more than 20 um from a well tie, with ties only along the bottom rail and
+in the logic row on top, so each column's well is now tied just under its
+first switch (LU.a). A Metal3 stub of 0.45 um under a row decoder and the
+foot switch's gate landing 0.15 um under a dummy's head (M3.d, M2.b) were
+lengthened and moved. LVS matched from the first run (249 devices).
+
+Tune DAC start on the drawn DAC
+-------------------------------
+
+Drawn and extracted, the DAC starts more slowly than its schematic. From en
+rising at code 32 until tune stays within half a step, the tunedac bench
+gives 4.75 ns at tt, 5.75 ns at ss_cold and ss_hot and 4.0 ns at ff_cold
+and ff_hot (``signoff sim signoff/npath.toml tunedac --samples 0`` at each
+corner, extracted DAC into the extracted ring), against 4.0 and 5.25 ns on
+the schematic. The layout adds 19 fF on tune (the tune line and the row
+switches' drains) and about 5 fF of wiring on each tap, 12 fF on the taps
+that carry a return between columns. The start decays with a time constant
+of about 1.5 ns at ss_cold, and tap 32 itself decays with tune, so the
+string's own charge sets it as much as the switches do.
+
+Three attempts at ss_cold, each a copy of the same bench's transient with
+the extracted DAC netlist changed in place, hand-run outside the
+repository:
+
+=============================================== ======= ==============
+Change to the extracted DAC                     Start   String current
+=============================================== ======= ==============
+none                                            5.75 ns 167 uA
+row switches 16 um                              6.0 ns  167 uA
+tap switches 8 um and row switches 16 um        6.25 ns 167 uA
+either doubled without its junctions            5.75 ns 167 uA
+units and leg 20% shorter                       5.25 ns 200 uA
+units and leg a third shorter                   5.0 ns  230 uA
+=============================================== ======= ==============
+
+Wider switches add junction capacitance on every tap and row line, which
+falls from vdd with the string, and gain nothing even without it. Only the
+string current helps, and 5 ns needs about 38% more of it, about 330 uW at
+tt, while the loop already draws about 0.7 mW against its 0.5 mW budget.
+The shorter units also move code 0 and code 32, since the heads' share of
+each unit grows, so the leg would need resizing. The drawn DAC therefore
+keeps the schematic's sizes and misses the 5 ns budget by 0.75 ns at ss.
+Tune is within 100 mV of its level 1.75 ns after en at every corner, which
+is the figure that the locked filter's enable time rests on.
