@@ -3,7 +3,9 @@
 .include ../build/netlist/npath_ring.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.option method=gear
+* KLU, because the extracted DAC's couplings make the matrix large: the same
+* figures in a third of the time of the default solver.
+.option method=gear klu
 
 vdac vdac 0 {vdd}
 vring vring 0 {vdd}

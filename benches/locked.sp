@@ -13,7 +13,9 @@
 .param polarity=1
 .param fc=3.5e9
 .param offset=1.5e9
-.option method=gear reltol=1e-4 xtrtol=7
+* KLU, because the extracted DAC's couplings make the matrix large: the same
+* figures in a third of the time of the default solver.
+.option method=gear reltol=1e-4 xtrtol=7 klu
 
 * ngspice cuts trtol from 7 to 1 wherever an XSPICE model is present, which
 * doubled the time points here; xtrtol=7 gives the error control of the

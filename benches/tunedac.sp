@@ -2,7 +2,9 @@
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.option method=gear reltol=1e-3
+* KLU, because the extracted DAC's couplings make the matrix large: the same
+* figures in a third of the time of the default solver.
+.option method=gear reltol=1e-3 klu
 
 * The start: en rises at start and the ring runs for wait. The control block
 * repeats these numbers.
