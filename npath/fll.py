@@ -209,3 +209,13 @@ def in_range_target(law_hz):
     """The N nearest the middle of the law's frequency range."""
     law = law_check(law_hz)
     return int(round((law.max() + law.min()) / 2 / REF_HZ))
+
+
+def lock_range(law_hz):
+    """Every N that the loop locks on this law at each of the count's phases."""
+    law = law_check(law_hz)
+    # A target more than one N outside the law's range can't fall in the band.
+    lowest = max(1, math.floor(law.min() / REF_HZ) - 2)
+    highest = min(255, math.ceil(law.max() / REF_HZ) + 2)
+    return [n for n in range(lowest, highest + 1)
+            if all(lock(law, n, phase).state.locked for phase in COUNT_PHASES)]

@@ -79,7 +79,8 @@ def loop_only(folder, header, netlist, vdd):
 
 
 def loop_figures(levels, law):
-    """The lock for an N in the middle of the corner's range and for channel 1 (N = 91)."""
+    """The lock for an N in the middle of the corner's range and for channel 1
+    (N = 91), and the range of N that locks."""
     figures = {
         "dac_code0_v": levels[0],
         "dac_code63_v": levels[-1],
@@ -96,6 +97,12 @@ def loop_figures(levels, law):
             f"fll{prefix}_flag": result.state.flag,
             f"lock{prefix}_us": result.settle_s * 1e6,
         })
+
+    # the targets that lock here, 0 at both ends when none does
+    targets = fll.lock_range(law)
+    figures["lock_n_min"] = min(targets, default=0)
+    figures["lock_n_max"] = max(targets, default=0)
+    figures["lock_n_count"] = len(targets)
     return figures
 
 
