@@ -117,6 +117,19 @@ def test_worst_lock_picks_the_largest_error_in_either_order(monkeypatch):
         assert fll.worst_lock(straight_law(), 91) is large
 
 
+def test_lock_range_is_every_target_inside_the_law():
+    # 3320 to 3740 MHz holds 87 x 38.4 = 3340.8 MHz to 97 x 38.4 = 3724.8 MHz
+    assert fll.lock_range(straight_law()) == list(range(87, 98))
+    # Twice as fast: 195 x 38.4 = 7488 MHz is 0.11% over code 0's 7480 MHz,
+    # inside the dead band of 195/16 + 1 = 13 counts in 6240 (0.21%).
+    assert fll.lock_range(2 * straight_law()) == list(range(173, 196))
+
+
+def test_lock_range_checks_its_law():
+    with pytest.raises(fll.LoopError):
+        fll.lock_range(straight_law()[:10])
+
+
 def test_laws_are_checked():
     with pytest.raises(fll.LoopError):
         fll.lock(np.ones(63), 91)
@@ -339,16 +352,18 @@ def test_model_bench_loop_figures_for_both_targets():
     assert figures["law_code0_mhz"] == pytest.approx(3740) and figures["law_code63_mhz"] == pytest.approx(3320)
     assert figures["fll_n"] == 92 and figures["fll91_n"] == 91
     assert figures["fll91_flag"] == 0 and abs(figures["lock91_error_pct"]) < 0.3
+    assert (figures["lock_n_min"], figures["lock_n_max"], figures["lock_n_count"]) == (87, 97, 11)
     # outside the range the flag is the answer: 3366 MHz at code 0 is 3.7% slow
     slow = model_bench.loop_figures(levels, law * 0.9)
     assert slow["fll91_flag"] == -1 and slow["lock91_error_pct"] < -3
     assert slow["fll_flag"] == 0 and abs(slow["lock_error_pct"]) < 0.3
 
 
-def reach_log(folder, vdd, temp, flag, error):
+def reach_log(folder, vdd, temp, flag, error, targets=(87, 97, 11)):
     folder.mkdir()
     figures = {"vdd_v": vdd, "temp_c": temp, "law_code0_mhz": 3740, "law_code63_mhz": 3320,
-               "fll91_code": 37, "fll91_flag": flag, "lock91_error_pct": error}
+               "fll91_code": 37, "fll91_flag": flag, "lock91_error_pct": error,
+               "lock_n_min": targets[0], "lock_n_max": targets[1], "lock_n_count": targets[2]}
     (folder / "command.log").write_text("ngspice noise\n" + "".join(f"{k} = {v}\n" for k, v in figures.items()))
     return folder / "command.log"
 
@@ -359,9 +374,10 @@ def test_reach_table_sorts_and_names_the_flags(tmp_path):
             reach.read_run(reach_log(tmp_path / "b", 1.14, -40, -1, -3.1)),
             reach.read_run(reach_log(tmp_path / "c", 1.2, -40, 0, 0.12))]
     rows = reach.table(runs).splitlines()[2:]
-    assert rows[0].split()[:2] == ["-40", "1.14"] and "slow" in rows[0]
+    assert rows[0].split()[:2] == ["-40", "1.14"] and "slow, -3.1% off" in rows[0]
     assert rows[1].split()[:2] == ["-40", "1.20"] and "locked at code 37, +0.12%" in rows[1]
-    assert rows[2].split()[:2] == ["85", "1.26"] and "fast" in rows[2]
+    assert rows[2].split()[:2] == ["85", "1.26"] and "fast, +4.2% off" in rows[2]
+    assert all("87 to 97" in row for row in rows)
 
 
 def test_reach_fails_on_missing_figures(tmp_path):
@@ -372,6 +388,82 @@ def test_reach_fails_on_missing_figures(tmp_path):
         reach.read_run(log)
     with pytest.raises(reach.MeasurementError, match="no reach runs"):
         reach.table([])
+
+
+@pytest.mark.parametrize("low, high, count, text", [
+    (87, 97, 11, "87 to 97"),
+    (87, 97, 10, "87 to 97 (10 of them)"),
+    (0, 0, 0, "none"),
+])
+def test_reach_targets(low, high, count, text):
+    from npath import reach
+    assert reach.targets({"lock_n_min": low, "lock_n_max": high, "lock_n_count": count}) == text
+
+
+@pytest.mark.parametrize("low, high, count", [(97, 87, 5), (87, 90, 5), (0, 3, 2)])
+def test_reach_targets_that_cannot_be(low, high, count):
+    from npath import reach
+    with pytest.raises(reach.MeasurementError, match="cannot hold"):
+        reach.targets({"lock_n_min": low, "lock_n_max": high, "lock_n_count": count})
+
+
+def corner_runs(folder, corners=("ff_hot", "ss_cold", "ff_cold", "ss_hot")):
+    folder.mkdir()
+    for corner in corners:
+        flag = -1 if corner.startswith("ss") else 1
+        reach_log(folder / corner, 1.08 if flag < 0 else 1.32, -40 if "cold" in corner else 85, flag, 30.0 * flag,
+                  (55, 62, 8) if flag < 0 else (121, 137, 17))
+    return folder
+
+
+def test_reach_corners_in_their_order(tmp_path):
+    from npath import reach
+    runs = reach.read_corner_runs(corner_runs(tmp_path / "corners"))
+    assert [run["corner"] for run in runs] == ["ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+    rows = reach.corner_table(runs).splitlines()[2:]
+    assert rows[0].split()[:3] == ["ss_cold", "-40", "1.08"] and "55 to 62" in rows[0] and "slow, -30.0% off" in rows[0]
+    assert rows[3].split()[:3] == ["ff_hot", "85", "1.32"] and "121 to 137" in rows[3] and "fast, +30.0% off" in rows[3]
+
+
+def test_reach_corners_missing_or_unknown(tmp_path):
+    from npath import reach
+    with pytest.raises(reach.MeasurementError, match="no reach run at ff_hot"):
+        reach.read_corner_runs(corner_runs(tmp_path / "three", ("ss_cold", "ss_hot", "ff_cold")))
+    folder = corner_runs(tmp_path / "odd")
+    reach_log(folder / "tt", 1.2, 27, 0, 0.1)
+    with pytest.raises(reach.MeasurementError, match="tt is not one of"):
+        reach.read_corner_runs(folder)
+
+
+def test_reach_record_round_trip(tmp_path):
+    import json
+    from npath import reach
+    supply = [reach.read_run(reach_log(tmp_path / "a", 1.2, 27, 0, 0.1))]
+    corners = reach.read_corner_runs(corner_runs(tmp_path / "corners"))
+    path = tmp_path / "reach.json"
+    path.write_text(json.dumps(reach.record(supply, corners)))
+    data = reach.read_record(path)
+    assert data["supply"]["points"][0]["fll91_code"] == 37
+    assert [point["corner"] for point in data["corners"]["points"]] == list(reach.CORNERS)
+    assert "--at vdd=1.14,1.2,1.26" in data["supply"]["run"] and "ss_cold,ss_hot" in data["corners"]["run"]
+
+
+def test_reach_record_missing_or_garbled(tmp_path):
+    import json
+    from npath import reach
+    with pytest.raises(reach.MeasurementError, match="no reach record; run make reach"):
+        reach.read_record(tmp_path / "reach.json")
+    supply = [reach.read_run(reach_log(tmp_path / "a", 1.2, 27, 0, 0.1))]
+    corners = reach.read_corner_runs(corner_runs(tmp_path / "corners"))
+    good = reach.record(supply, corners)
+    path = tmp_path / "reach.json"
+    for text in ["{", json.dumps({"supply": good["supply"]}),
+                 json.dumps({**good, "corners": {"run": "x", "points": corners[:3]}}),
+                 json.dumps({**good, "supply": {"run": "x", "points": [{**supply[0], "fll91_flag": 2}]}}),
+                 json.dumps({**good, "supply": {"run": "x", "points": [{**supply[0], "temp_c": "warm"}]}})]:
+        path.write_text(text)
+        with pytest.raises(reach.MeasurementError):
+            reach.read_record(path)
 
 
 # the closed loop on transistors, read against the model
@@ -400,6 +492,46 @@ def test_locked_loop_compare_follows_the_rtl_counts():
     assert count_error == max(abs(c - fll.window_count(law[code], 8, 0.5)) for _, _, c, code in windows)
     wrong = [(400.0, True, 46, 32), (800.0, True, 44, 16)]
     assert locked_loop.compare(wrong, law)[1] == 1
+
+
+def test_locked_loop_record_round_trip(tmp_path):
+    from npath import locked_loop
+    rows = [(418.72, 32, 32, 46, 47), (809.12, 48, 48, 45, 45)]
+    path = tmp_path / "locked_loop_tt.csv"
+    locked_loop.write_record(path, rows, "tt", tmp_path / "run")
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# Generated by python3 -m npath.locked_loop from make locked-loop CORNER=tt")
+    assert lines[1] == "read_us,code,count,model_code,model_count"
+    source, windows = locked_loop.read_record(path)
+    assert "make locked-loop CORNER=tt" in source
+    assert windows[0] == {"read_us": 0.41872, "code": 32, "count": 46, "model_code": 32, "model_count": 47}
+    assert [window["read_us"] for window in windows] == [0.41872, 0.80912]
+
+
+@pytest.mark.parametrize("text", [
+    "read_us,code,count,model_code,model_count\n0.4,32,46,32,47\n",
+    "# Generated by python3 -m npath.locked_loop\nread_us,code,count\n0.4,32,46\n",
+    "# Generated by python3 -m npath.locked_loop\nread_us,code,count,model_code,model_count\n0.4,32,x,32,47\n",
+    "# Generated by python3 -m npath.locked_loop\nread_us,code,count,model_code,model_count\n0.8,32,46,32,47\n"
+    "0.4,48,45,48,45\n",
+    "# Generated by python3 -m npath.locked_loop\nread_us,code,count,model_code,model_count\n0.4,64,46,32,47\n",
+    "# Generated by python3 -m npath.locked_loop\nread_us,code,count,model_code,model_count\n",
+])
+def test_locked_loop_record_garbled(tmp_path, text):
+    from npath import locked_loop
+    path = tmp_path / "locked_loop_tt.csv"
+    path.write_text(text)
+    with pytest.raises(locked_loop.MeasurementError):
+        locked_loop.read_record(path)
+
+
+def test_locked_loop_record_missing_and_corner_names(tmp_path):
+    from npath import locked_loop
+    with pytest.raises(locked_loop.MeasurementError, match="cannot read"):
+        locked_loop.read_record(tmp_path / "locked_loop_tt.csv")
+    assert locked_loop.corner_of(tmp_path / "spec" / "locked_loop" / "ss_hot") == "ss_hot"
+    with pytest.raises(locked_loop.MeasurementError, match="not a corner"):
+        locked_loop.corner_of(tmp_path / "locked_loop_tt")
 
 
 def test_netlist_gives_an_open_output_a_net_of_its_own():
