@@ -127,11 +127,13 @@ model-mismatch: netlist layout
 	  --out build/signoff/model_mismatch
 	$(PYTHON) -m npath.mismatch build/signoff/model_mismatch/spec/model --out build/model_mismatch.json
 
-# The datasheet and its plots: the sign-off run, the runs outside CI at tt,
-# then the generator, which fails if any run it reads is missing
+# The datasheet and its plots: the sign-off run, the runs outside CI at tt
+# and the reach, then the generator, which fails if any run it reads is
+# missing. The closed loop on transistors is left out for its hour; its
+# record in doc/ is plotted where it exists.
 datasheet: netlist layout logic
 	signoff run signoff/npath.toml
-	$(MAKE) sweep bandwidth power output-node model-mismatch plots CORNER=tt
+	$(MAKE) sweep bandwidth power output-node model-mismatch reach plots CORNER=tt
 	$(PYTHON) -m npath.datasheet --root . --out doc
 
 # Each leaf's block bench at the crossings of the corners (outside CI)
@@ -139,11 +141,15 @@ crossings: netlist layout
 	signoff run crossings/npath_crossings.toml --only spec
 
 # The tuning range and the lock to channel 1 over supply and temperature at
-# tt, from the loop model on block runs (outside CI)
+# tt, and at each outer corner, from the loop model on block runs, and their
+# record for the datasheet (outside CI)
 reach: netlist layout
 	signoff sim signoff/npath.toml reach --corner tt --at vdd=1.14,1.2,1.26 \
 	  --at temp=-40,27,85 --out build/signoff/reach
-	$(PYTHON) -m npath.reach build/signoff/reach/spec/reach
+	signoff sim signoff/npath.toml reach --corner ss_cold,ss_hot,ff_cold,ff_hot \
+	  --out build/signoff/reach_corners
+	$(PYTHON) -m npath.reach build/signoff/reach/spec/reach \
+	  --corners build/signoff/reach_corners/spec/reach --out build/reach.json
 
 # The locked filter's closed loop on transistors, with the RTL in d_cosim and
 # short windows, against the loop model (outside CI, about an hour)
