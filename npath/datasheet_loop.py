@@ -258,7 +258,7 @@ def lock_section(records):
             f"{lock.settle_s * 1e6:.1f} us after ``lock_en``.",
             transistors,
         ),
-        table(["Corner", "Code 0 (MHz)", "Code 63 (MHz)", "N that lock", "N", "Code", "Error (%)", "Lock (us)",
+        table(["Corner", "Code 0 (MHz)", "Code 63 (MHz)", "N that lock", "Middle N", "Code", "Error (%)", "Lock (us)",
                f"N = {CHANNEL1}", "Lock (us)"],
               [lock_row(corner, figures[corner], laws[corner]) for corner in CORNERS]),
         "",
@@ -523,7 +523,7 @@ def powerdown_section(records):
             f"{bench_run(records, 'locked_sleep', 'ff_hot')} and the logic as the kit's cells at transistor",
             "level). The reference then clocks only the synchroniser and the clock gate. ``tune`` stays at",
             f"{sleep['tune_low']:.3f} V or above, because a PMOS holds it at vdd while the DAC's string is off,",
-            f"and ``ck_en`` stays under {number(sleep['ck_en_max'] * 1e3, 2)} mV.",
+            f"and ``ck_en`` stays under {number(sleep['ck_en_max'] * 1e3, 3)} mV.",
         ),
     ]
     return lines

@@ -172,8 +172,9 @@ def heading(text, underline):
 
 def paragraph(*sentences, width=96):
     """Sentences run together and wrapped, with the blank line after them.
-    A literal (``make plots``) stays on one line."""
+    A literal (``make plots``), and a number with its unit, stay on one line."""
     text = re.sub(r"``.+?``", lambda match: match.group(0).replace(" ", "\0"), " ".join(sentences))
+    text = re.sub(r"(\d) (?=[munkMG]?(Hz|V|W|A|s|m|C|dB)\b|um2\b)", "\\1\0", text)
     lines = textwrap.wrap(text, width, break_on_hyphens=False, break_long_words=False)
     return [line.replace("\0", " ") for line in lines] + [""]
 

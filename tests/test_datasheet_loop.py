@@ -103,6 +103,8 @@ def test_paragraph_keeps_a_literal_whole():
     assert lines[-1] == ""
     assert all(len(line) <= 40 for line in lines)
     assert any("``make locked-loop CORNER=tt``" in line for line in lines)
+    lines = sheet.paragraph("x" * 30 + " at 38.4 MHz", width=35)
+    assert lines[:2] == ["x" * 30 + " at", "38.4 MHz"]
 
 
 # The loop's power
