@@ -152,7 +152,8 @@ reach: netlist layout
 	  --corners build/signoff/reach_corners/spec/reach --out build/reach.json
 
 # The locked filter's closed loop on transistors, with the RTL in d_cosim and
-# short windows, against the loop model (outside CI, about an hour)
+# short windows, against the loop model, and the windows it read for the
+# datasheet in doc/locked_loop_$(CORNER).csv (outside CI, about an hour)
 locked-loop: netlist layout
 	signoff sim signoff/npath.toml locked_loop --corner $(CORNER) --samples 0 \
 	  --out build/signoff/locked_loop_$(CORNER)
