@@ -4,8 +4,8 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # The tune DAC and the prescaler have no layout yet, so they are netlisted but
 # not drawn.
-DRAWN := npath_bank npath_ring npath_pulses npath_drivers npath_powerdown
-LEAVES := $(DRAWN) npath_tunedac npath_prescaler
+DRAWN := npath_bank npath_ring npath_pulses npath_drivers npath_powerdown npath_prescaler
+LEAVES := $(DRAWN) npath_tunedac
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(DRAWN) npath_core

@@ -141,7 +141,7 @@ drc off
 snap internal
 units microns
 
-set leaves {npath_ring npath_powerdown npath_pulses npath_drivers npath_bank}
+set leaves {npath_ring npath_powerdown npath_pulses npath_drivers npath_bank npath_prescaler}
 foreach leaf $leaves {
     draw_leaf $leaf
 }

@@ -16,8 +16,8 @@ no node floats at either clock level} 1650 -150 0 0 0.3 0.3 {}
 T {output} 2750 4080 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mpi
 l=0.13u
-w=0.8u
-ng=1
+w=1.2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -26,12 +26,12 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=ckb}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ck}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {input inverter, a light load
-on the clock NAND's 1 um PMOS} -40 45 0 0 0.2 0.2 {}
+T {input inverter, 1.2 um in two fingers:
+ckb reaches vdd into its drawn wire} -40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 230 0 0 {name=Mni
 l=0.13u
-w=0.5u
-ng=1
+w=0.8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -40,12 +40,12 @@ C {lab_pin.sym} 20 200 0 1 {name=l5 lab=ckb}
 C {lab_pin.sym} 20 260 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} -20 230 0 0 {name=l7 lab=ck}
 C {lab_pin.sym} 20 230 0 1 {name=l8 lab=vss}
-T {0.5 um, switches near
-half swing with the PMOS} -40 275 0 0 0.2 0.2 {}
+T {0.8 um in two fingers, switches
+near half swing with the PMOS} -40 275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=Mp1a
 l=0.13u
-w=0.8u
-ng=1
+w=1.2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -54,12 +54,12 @@ C {lab_pin.sym} 20 430 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 20 490 0 1 {name=l10 lab=n1}
 C {lab_pin.sym} -20 460 0 0 {name=l11 lab=qn}
 C {lab_pin.sym} 20 460 0 1 {name=l12 lab=vdd}
-T {input stack, 0.8 um each:
+T {input stack, 1.2 um each in two fingers:
 a rises within the low phase at ff_cold} -40 505 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 690 0 0 {name=Mp1b
 l=0.13u
-w=0.8u
-ng=1
+w=1.2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -72,8 +72,8 @@ T {clocked half of the stack, next to a
 so that n1 shares no charge with it} -40 735 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=Mn1
 l=0.13u
-w=0.4u
-ng=1
+w=0.6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -82,11 +82,11 @@ C {lab_pin.sym} 20 890 0 1 {name=l17 lab=a}
 C {lab_pin.sym} 20 950 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} -20 920 0 0 {name=l19 lab=qn}
 C {lab_pin.sym} 20 920 0 1 {name=l20 lab=vss}
-T {0.4 um: a falls on qn
-alone, off the clock edge} -40 965 0 0 0.2 0.2 {}
+T {0.6 um in two fingers: a falls
+on qn alone, off the clock edge} -40 965 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1150 0 0 {name=Mp2
 l=0.13u
-w=0.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -96,11 +96,11 @@ C {lab_pin.sym} 20 1120 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 1180 0 1 {name=l22 lab=b}
 C {lab_pin.sym} -20 1150 0 0 {name=l23 lab=ckb}
 C {lab_pin.sym} 20 1150 0 1 {name=l24 lab=vdd}
-T {precharge, 0.5 um:
+T {precharge, 0.75 um:
 b has the whole low phase} -40 1195 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1380 0 0 {name=Mn2a
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -110,11 +110,12 @@ C {lab_pin.sym} 20 1350 0 1 {name=l25 lab=b}
 C {lab_pin.sym} 20 1410 0 1 {name=l26 lab=n2}
 C {lab_pin.sym} -20 1380 0 0 {name=l27 lab=a}
 C {lab_pin.sym} 20 1380 0 1 {name=l28 lab=vss}
-T {evaluation stack, 0.6 um each:
-b falls early in the high phase} -40 1425 0 0 0.2 0.2 {}
+T {evaluation stack, 1.2 um each: b falls
+early in the high phase against its
+coupling to ckb} -40 1425 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 0 0 0 {name=Mn2b
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -127,8 +128,8 @@ C {lab_pin.sym} 570 0 0 1 {name=l32 lab=vss}
 T {clocked foot of the stack} 510 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 550 230 0 0 {name=Mp3
 l=0.13u
-w=0.8u
-ng=1
+w=1.8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -137,12 +138,12 @@ C {lab_pin.sym} 570 200 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 570 260 0 1 {name=l34 lab=qn}
 C {lab_pin.sym} 530 230 0 0 {name=l35 lab=b}
 C {lab_pin.sym} 570 230 0 1 {name=l36 lab=vdd}
-T {0.8 um: qn passes the output inverter's
-threshold before b precharges} 510 275 0 0 0.2 0.2 {}
+T {1.8 um in two fingers: qn passes the output
+inverter's threshold before b precharges} 510 275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 460 0 0 {name=Mn3a
 l=0.13u
-w=0.6u
-ng=1
+w=0.9u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -155,8 +156,8 @@ T {clocked device next to qn, so that
 n3 cannot pull qn down while ckb is low} 510 505 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 690 0 0 {name=Mn3b
 l=0.13u
-w=0.6u
-ng=1
+w=0.9u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -165,8 +166,8 @@ C {lab_pin.sym} 570 660 0 1 {name=l41 lab=n3}
 C {lab_pin.sym} 570 720 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 530 690 0 0 {name=l43 lab=b}
 C {lab_pin.sym} 570 690 0 1 {name=l44 lab=vss}
-T {0.6 um stack: qn falls
-within the high phase} 510 735 0 0 0.2 0.2 {}
+T {0.9 um stack in two fingers:
+qn falls within the high phase} 510 735 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 550 920 0 0 {name=Mpk
 l=0.5u
 w=0.15u
@@ -197,8 +198,8 @@ C {lab_pin.sym} 570 1150 0 1 {name=l52 lab=vss}
 T {keeper, as weak as its PMOS} 510 1195 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Mpo1
 l=0.13u
-w=0.5u
-ng=1
+w=1.5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -207,12 +208,13 @@ C {lab_pin.sym} 1120 -30 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1120 30 0 1 {name=l54 lab=o1}
 C {lab_pin.sym} 1080 0 0 0 {name=l55 lab=qn}
 C {lab_pin.sym} 1120 0 0 1 {name=l56 lab=vdd}
-T {0.5 um: drives o1b, the keeper
-and four clock gates of stage 2} 1060 45 0 0 0.2 0.2 {}
+T {1.5 um in two fingers: o1 falls before the
+keeper can pull qn back, and drives o1b,
+the keeper and stage 2's clock wire} 1060 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 230 0 0 {name=Mno1
 l=0.13u
-w=0.3u
-ng=1
+w=0.9u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -224,8 +226,8 @@ C {lab_pin.sym} 1120 230 0 1 {name=l60 lab=vss}
 T {two thirds of the PMOS} 1060 275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 460 0 0 {name=Mpo1b
 l=0.13u
-w=0.8u
-ng=1
+w=1.6u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -234,12 +236,12 @@ C {lab_pin.sym} 1120 430 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1120 490 0 1 {name=l62 lab=o1b}
 C {lab_pin.sym} 1080 460 0 0 {name=l63 lab=o1}
 C {lab_pin.sym} 1120 460 0 1 {name=l64 lab=vdd}
-T {complement clock for stage 2, 0.8 um:
-its edge follows o1 closely} 1060 505 0 0 0.2 0.2 {}
+T {complement clock for stage 2, 1.6 um in two
+fingers: its edge follows o1 closely} 1060 505 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 690 0 0 {name=Mno1b
 l=0.13u
-w=0.5u
-ng=1
+w=1u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -249,33 +251,9 @@ C {lab_pin.sym} 1120 720 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 1080 690 0 0 {name=l67 lab=o1}
 C {lab_pin.sym} 1120 690 0 1 {name=l68 lab=vss}
 T {two thirds of the PMOS} 1060 735 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 920 0 0 {name=Cwckb model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1100 890 0 1 {name=l69 lab=ckb}
-C {lab_pin.sym} 1100 950 0 1 {name=l70 lab=vss}
-T {wire estimate} 1060 965 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 1150 0 0 {name=Cwa model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1100 1120 0 1 {name=l71 lab=a}
-C {lab_pin.sym} 1100 1180 0 1 {name=l72 lab=vss}
-T {wire estimate} 1060 1195 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 1380 0 0 {name=Cwb model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1100 1350 0 1 {name=l73 lab=b}
-C {lab_pin.sym} 1100 1410 0 1 {name=l74 lab=vss}
-T {wire estimate} 1060 1425 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 1610 0 0 {name=Cwqn model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1100 1580 0 1 {name=l75 lab=qn}
-C {lab_pin.sym} 1100 1640 0 1 {name=l76 lab=vss}
-T {wire estimate} 1060 1655 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 1840 0 0 {name=Cwo1 model=cparasitic C=1.0f spiceprefix=X}
-C {lab_pin.sym} 1100 1810 0 1 {name=l77 lab=o1}
-C {lab_pin.sym} 1100 1870 0 1 {name=l78 lab=vss}
-T {wire estimate} 1060 1885 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 2070 0 0 {name=Cwo1b model=cparasitic C=1.0f spiceprefix=X}
-C {lab_pin.sym} 1100 2040 0 1 {name=l79 lab=o1b}
-C {lab_pin.sym} 1100 2100 0 1 {name=l80 lab=vss}
-T {wire estimate} 1060 2115 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 0 0 0 {name=Mn2m
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -285,11 +263,12 @@ C {lab_pin.sym} 1670 -30 0 1 {name=l81 lab=x2m}
 C {lab_pin.sym} 1670 30 0 1 {name=l82 lab=f2s}
 C {lab_pin.sym} 1630 0 0 0 {name=l83 lab=o1b}
 C {lab_pin.sym} 1670 0 0 1 {name=l84 lab=vss}
-T {master pass gate, 0.3 um:
-stage 2 toggles at 2.9 GHz at ff_cold} 1610 45 0 0 0.2 0.2 {}
+T {master pass gate, 0.6 um:
+stage 2 toggles at 3 GHz at ff_cold
+into the next stage's clock wire} 1610 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 230 0 0 {name=Mp2m
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -302,7 +281,7 @@ C {lab_pin.sym} 1670 230 0 1 {name=l88 lab=vdd}
 T {PMOS half, the same width} 1610 275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 460 0 0 {name=Mp2mi
 l=0.13u
-w=0.4u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -312,11 +291,11 @@ C {lab_pin.sym} 1670 430 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 1670 490 0 1 {name=l90 lab=y2m}
 C {lab_pin.sym} 1630 460 0 0 {name=l91 lab=x2m}
 C {lab_pin.sym} 1670 460 0 1 {name=l92 lab=vdd}
-T {latch inverter, 0.4 um:
+T {latch inverter, 0.8 um:
 drives the slave's pass gate} 1610 505 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 690 0 0 {name=Mn2mi
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -326,10 +305,10 @@ C {lab_pin.sym} 1670 660 0 1 {name=l93 lab=y2m}
 C {lab_pin.sym} 1670 720 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1630 690 0 0 {name=l95 lab=x2m}
 C {lab_pin.sym} 1670 690 0 1 {name=l96 lab=vss}
-T {0.3 um NMOS, stronger per um} 1610 735 0 0 0.2 0.2 {}
+T {0.6 um NMOS, stronger per um} 1610 735 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 920 0 0 {name=Mp2mf
 l=0.13u
-w=0.2u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -339,11 +318,11 @@ C {lab_pin.sym} 1670 890 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 1670 950 0 1 {name=l98 lab=f2m}
 C {lab_pin.sym} 1630 920 0 0 {name=l99 lab=y2m}
 C {lab_pin.sym} 1670 920 0 1 {name=l100 lab=vdd}
-T {feedback, 0.2 um:
+T {feedback, 0.4 um:
 only holds x} 1610 965 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1150 0 0 {name=Mn2mf
 l=0.13u
-w=0.2u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -356,7 +335,7 @@ C {lab_pin.sym} 1670 1150 0 1 {name=l104 lab=vss}
 T {as small as its PMOS} 1610 1195 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1380 0 0 {name=Mn2mh
 l=0.13u
-w=0.2u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -366,11 +345,11 @@ C {lab_pin.sym} 1670 1350 0 1 {name=l105 lab=x2m}
 C {lab_pin.sym} 1670 1410 0 1 {name=l106 lab=f2m}
 C {lab_pin.sym} 1630 1380 0 0 {name=l107 lab=o1}
 C {lab_pin.sym} 1670 1380 0 1 {name=l108 lab=vss}
-T {hold gate, 0.2 um:
+T {hold gate, 0.4 um:
 carries only the held level} 1610 1425 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 1610 0 0 {name=Mp2mh
 l=0.13u
-w=0.2u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -383,7 +362,7 @@ C {lab_pin.sym} 1670 1610 0 1 {name=l112 lab=vdd}
 T {PMOS half, the same} 1610 1655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1840 0 0 {name=Mn2s
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -393,10 +372,10 @@ C {lab_pin.sym} 1670 1810 0 1 {name=l113 lab=x2s}
 C {lab_pin.sym} 1670 1870 0 1 {name=l114 lab=y2m}
 C {lab_pin.sym} 1630 1840 0 0 {name=l115 lab=o1}
 C {lab_pin.sym} 1670 1840 0 1 {name=l116 lab=vss}
-T {slave pass gate, 0.3 um} 1610 1885 0 0 0.2 0.2 {}
+T {slave pass gate, 0.6 um} 1610 1885 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 2070 0 0 {name=Mp2s
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -409,7 +388,7 @@ C {lab_pin.sym} 1670 2070 0 1 {name=l120 lab=vdd}
 T {PMOS half, the same width} 1610 2115 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 2300 0 0 {name=Mp2si
 l=0.13u
-w=0.4u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -419,11 +398,11 @@ C {lab_pin.sym} 1670 2270 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 1670 2330 0 1 {name=l122 lab=y2s}
 C {lab_pin.sym} 1630 2300 0 0 {name=l123 lab=x2s}
 C {lab_pin.sym} 1670 2300 0 1 {name=l124 lab=vdd}
-T {latch inverter, 0.4 um:
+T {latch inverter, 0.8 um:
 y is the next stage's clock} 1610 2345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 2530 0 0 {name=Mn2si
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -433,10 +412,10 @@ C {lab_pin.sym} 1670 2500 0 1 {name=l125 lab=y2s}
 C {lab_pin.sym} 1670 2560 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 1630 2530 0 0 {name=l127 lab=x2s}
 C {lab_pin.sym} 1670 2530 0 1 {name=l128 lab=vss}
-T {0.3 um NMOS, stronger per um} 1610 2575 0 0 0.2 0.2 {}
+T {0.6 um NMOS, stronger per um} 1610 2575 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 2760 0 0 {name=Mp2sf
 l=0.13u
-w=0.4u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -446,11 +425,11 @@ C {lab_pin.sym} 1670 2730 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 1670 2790 0 1 {name=l130 lab=f2s}
 C {lab_pin.sym} 1630 2760 0 0 {name=l131 lab=y2s}
 C {lab_pin.sym} 1670 2760 0 1 {name=l132 lab=vdd}
-T {feedback, 0.4 um: also this stage's
+T {feedback, 0.8 um: also this stage's
 input and the next complement clock} 1610 2805 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 2990 0 0 {name=Mn2sf
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -460,10 +439,10 @@ C {lab_pin.sym} 1670 2960 0 1 {name=l133 lab=f2s}
 C {lab_pin.sym} 1670 3020 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 1630 2990 0 0 {name=l135 lab=y2s}
 C {lab_pin.sym} 1670 2990 0 1 {name=l136 lab=vss}
-T {0.3 um NMOS, stronger per um} 1610 3035 0 0 0.2 0.2 {}
+T {0.6 um NMOS, stronger per um} 1610 3035 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 3220 0 0 {name=Mn2sh
 l=0.13u
-w=0.2u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -473,11 +452,11 @@ C {lab_pin.sym} 1670 3190 0 1 {name=l137 lab=x2s}
 C {lab_pin.sym} 1670 3250 0 1 {name=l138 lab=f2s}
 C {lab_pin.sym} 1630 3220 0 0 {name=l139 lab=o1b}
 C {lab_pin.sym} 1670 3220 0 1 {name=l140 lab=vss}
-T {hold gate, 0.2 um:
+T {hold gate, 0.4 um:
 carries only the held level} 1610 3265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 3450 0 0 {name=Mp2sh
 l=0.13u
-w=0.2u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -488,17 +467,9 @@ C {lab_pin.sym} 1670 3480 0 1 {name=l142 lab=x2s}
 C {lab_pin.sym} 1630 3450 0 0 {name=l143 lab=o1}
 C {lab_pin.sym} 1670 3450 0 1 {name=l144 lab=vdd}
 T {PMOS half, the same} 1610 3495 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1650 3680 0 0 {name=Cwy2s model=cparasitic C=1.0f spiceprefix=X}
-C {lab_pin.sym} 1650 3650 0 1 {name=l145 lab=y2s}
-C {lab_pin.sym} 1650 3710 0 1 {name=l146 lab=vss}
-T {wire estimate} 1610 3725 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1650 3910 0 0 {name=Cwf2s model=cparasitic C=1.0f spiceprefix=X}
-C {lab_pin.sym} 1650 3880 0 1 {name=l147 lab=f2s}
-C {lab_pin.sym} 1650 3940 0 1 {name=l148 lab=vss}
-T {wire estimate} 1610 3955 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=Mn3m
 l=0.13u
-w=0.3u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -508,11 +479,12 @@ C {lab_pin.sym} 2220 -30 0 1 {name=l149 lab=x3m}
 C {lab_pin.sym} 2220 30 0 1 {name=l150 lab=f3s}
 C {lab_pin.sym} 2180 0 0 0 {name=l151 lab=f2s}
 C {lab_pin.sym} 2220 0 0 1 {name=l152 lab=vss}
-T {master pass gate, 0.3 um:
-stage 2 toggles at 2.9 GHz at ff_cold} 2160 45 0 0 0.2 0.2 {}
+T {master pass gate, 0.45 um:
+stage 2 toggles at 3 GHz at ff_cold
+into the next stage's clock wire} 2160 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 230 0 0 {name=Mp3m
 l=0.13u
-w=0.3u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -525,7 +497,7 @@ C {lab_pin.sym} 2220 230 0 1 {name=l156 lab=vdd}
 T {PMOS half, the same width} 2160 275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 460 0 0 {name=Mp3mi
 l=0.13u
-w=0.4u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -535,11 +507,11 @@ C {lab_pin.sym} 2220 430 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 2220 490 0 1 {name=l158 lab=y3m}
 C {lab_pin.sym} 2180 460 0 0 {name=l159 lab=x3m}
 C {lab_pin.sym} 2220 460 0 1 {name=l160 lab=vdd}
-T {latch inverter, 0.4 um:
+T {latch inverter, 0.6 um:
 drives the slave's pass gate} 2160 505 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 690 0 0 {name=Mn3mi
 l=0.13u
-w=0.3u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -549,10 +521,10 @@ C {lab_pin.sym} 2220 660 0 1 {name=l161 lab=y3m}
 C {lab_pin.sym} 2220 720 0 1 {name=l162 lab=vss}
 C {lab_pin.sym} 2180 690 0 0 {name=l163 lab=x3m}
 C {lab_pin.sym} 2220 690 0 1 {name=l164 lab=vss}
-T {0.3 um NMOS, stronger per um} 2160 735 0 0 0.2 0.2 {}
+T {0.45 um NMOS, stronger per um} 2160 735 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 920 0 0 {name=Mp3mf
 l=0.13u
-w=0.2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -562,11 +534,11 @@ C {lab_pin.sym} 2220 890 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 2220 950 0 1 {name=l166 lab=f3m}
 C {lab_pin.sym} 2180 920 0 0 {name=l167 lab=y3m}
 C {lab_pin.sym} 2220 920 0 1 {name=l168 lab=vdd}
-T {feedback, 0.2 um:
+T {feedback, 0.3 um:
 only holds x} 2160 965 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1150 0 0 {name=Mn3mf
 l=0.13u
-w=0.2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -579,7 +551,7 @@ C {lab_pin.sym} 2220 1150 0 1 {name=l172 lab=vss}
 T {as small as its PMOS} 2160 1195 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1380 0 0 {name=Mn3mh
 l=0.13u
-w=0.2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -589,11 +561,11 @@ C {lab_pin.sym} 2220 1350 0 1 {name=l173 lab=x3m}
 C {lab_pin.sym} 2220 1410 0 1 {name=l174 lab=f3m}
 C {lab_pin.sym} 2180 1380 0 0 {name=l175 lab=y2s}
 C {lab_pin.sym} 2220 1380 0 1 {name=l176 lab=vss}
-T {hold gate, 0.2 um:
+T {hold gate, 0.3 um:
 carries only the held level} 2160 1425 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1610 0 0 {name=Mp3mh
 l=0.13u
-w=0.2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -606,7 +578,7 @@ C {lab_pin.sym} 2220 1610 0 1 {name=l180 lab=vdd}
 T {PMOS half, the same} 2160 1655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1840 0 0 {name=Mn3s
 l=0.13u
-w=0.3u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -616,10 +588,10 @@ C {lab_pin.sym} 2220 1810 0 1 {name=l181 lab=x3s}
 C {lab_pin.sym} 2220 1870 0 1 {name=l182 lab=y3m}
 C {lab_pin.sym} 2180 1840 0 0 {name=l183 lab=y2s}
 C {lab_pin.sym} 2220 1840 0 1 {name=l184 lab=vss}
-T {slave pass gate, 0.3 um} 2160 1885 0 0 0.2 0.2 {}
+T {slave pass gate, 0.45 um} 2160 1885 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2070 0 0 {name=Mp3s
 l=0.13u
-w=0.3u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -632,7 +604,7 @@ C {lab_pin.sym} 2220 2070 0 1 {name=l188 lab=vdd}
 T {PMOS half, the same width} 2160 2115 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2300 0 0 {name=Mp3si
 l=0.13u
-w=0.4u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -642,11 +614,11 @@ C {lab_pin.sym} 2220 2270 0 1 {name=l189 lab=vdd}
 C {lab_pin.sym} 2220 2330 0 1 {name=l190 lab=y3s}
 C {lab_pin.sym} 2180 2300 0 0 {name=l191 lab=x3s}
 C {lab_pin.sym} 2220 2300 0 1 {name=l192 lab=vdd}
-T {latch inverter, 0.4 um:
+T {latch inverter, 0.6 um:
 y is the next stage's clock} 2160 2345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2530 0 0 {name=Mn3si
 l=0.13u
-w=0.3u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -656,10 +628,10 @@ C {lab_pin.sym} 2220 2500 0 1 {name=l193 lab=y3s}
 C {lab_pin.sym} 2220 2560 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} 2180 2530 0 0 {name=l195 lab=x3s}
 C {lab_pin.sym} 2220 2530 0 1 {name=l196 lab=vss}
-T {0.3 um NMOS, stronger per um} 2160 2575 0 0 0.2 0.2 {}
+T {0.45 um NMOS, stronger per um} 2160 2575 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2760 0 0 {name=Mp3sf
 l=0.13u
-w=0.4u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -669,11 +641,11 @@ C {lab_pin.sym} 2220 2730 0 1 {name=l197 lab=vdd}
 C {lab_pin.sym} 2220 2790 0 1 {name=l198 lab=f3s}
 C {lab_pin.sym} 2180 2760 0 0 {name=l199 lab=y3s}
 C {lab_pin.sym} 2220 2760 0 1 {name=l200 lab=vdd}
-T {feedback, 0.4 um: also this stage's
+T {feedback, 0.6 um: also this stage's
 input and the next complement clock} 2160 2805 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2990 0 0 {name=Mn3sf
 l=0.13u
-w=0.3u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -683,10 +655,10 @@ C {lab_pin.sym} 2220 2960 0 1 {name=l201 lab=f3s}
 C {lab_pin.sym} 2220 3020 0 1 {name=l202 lab=vss}
 C {lab_pin.sym} 2180 2990 0 0 {name=l203 lab=y3s}
 C {lab_pin.sym} 2220 2990 0 1 {name=l204 lab=vss}
-T {0.3 um NMOS, stronger per um} 2160 3035 0 0 0.2 0.2 {}
+T {0.45 um NMOS, stronger per um} 2160 3035 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3220 0 0 {name=Mn3sh
 l=0.13u
-w=0.2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -696,11 +668,11 @@ C {lab_pin.sym} 2220 3190 0 1 {name=l205 lab=x3s}
 C {lab_pin.sym} 2220 3250 0 1 {name=l206 lab=f3s}
 C {lab_pin.sym} 2180 3220 0 0 {name=l207 lab=f2s}
 C {lab_pin.sym} 2220 3220 0 1 {name=l208 lab=vss}
-T {hold gate, 0.2 um:
+T {hold gate, 0.3 um:
 carries only the held level} 2160 3265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 3450 0 0 {name=Mp3sh
 l=0.13u
-w=0.2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -711,14 +683,6 @@ C {lab_pin.sym} 2220 3480 0 1 {name=l210 lab=x3s}
 C {lab_pin.sym} 2180 3450 0 0 {name=l211 lab=y2s}
 C {lab_pin.sym} 2220 3450 0 1 {name=l212 lab=vdd}
 T {PMOS half, the same} 2160 3495 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 3680 0 0 {name=Cwy3s model=cparasitic C=1.0f spiceprefix=X}
-C {lab_pin.sym} 2200 3650 0 1 {name=l213 lab=y3s}
-C {lab_pin.sym} 2200 3710 0 1 {name=l214 lab=vss}
-T {wire estimate} 2160 3725 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 3910 0 0 {name=Cwf3s model=cparasitic C=1.0f spiceprefix=X}
-C {lab_pin.sym} 2200 3880 0 1 {name=l215 lab=f3s}
-C {lab_pin.sym} 2200 3940 0 1 {name=l216 lab=vss}
-T {wire estimate} 2160 3955 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2750 0 0 0 {name=Mn4m
 l=0.13u
 w=0.3u
@@ -934,14 +898,6 @@ C {lab_pin.sym} 2770 3480 0 1 {name=l278 lab=x4s}
 C {lab_pin.sym} 2730 3450 0 0 {name=l279 lab=y3s}
 C {lab_pin.sym} 2770 3450 0 1 {name=l280 lab=vdd}
 T {PMOS half, the same} 2710 3495 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2750 3680 0 0 {name=Cwy4s model=cparasitic C=1.0f spiceprefix=X}
-C {lab_pin.sym} 2750 3650 0 1 {name=l281 lab=y4s}
-C {lab_pin.sym} 2750 3710 0 1 {name=l282 lab=vss}
-T {wire estimate} 2710 3725 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2750 3910 0 0 {name=Cwf4s model=cparasitic C=1.0f spiceprefix=X}
-C {lab_pin.sym} 2750 3880 0 1 {name=l283 lab=f4s}
-C {lab_pin.sym} 2750 3940 0 1 {name=l284 lab=vss}
-T {wire estimate} 2710 3955 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2750 4140 0 0 {name=Mpoa
 l=0.13u
 w=0.6u
@@ -972,7 +928,7 @@ T {two thirds of the PMOS} 2710 4415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2750 4600 0 0 {name=Mpout
 l=0.13u
 w=2.4u
-ng=2
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -982,11 +938,12 @@ C {lab_pin.sym} 2770 4630 0 1 {name=l294 lab=ckdiv}
 C {lab_pin.sym} 2730 4600 0 0 {name=l295 lab=ob}
 C {lab_pin.sym} 2770 4600 0 1 {name=l296 lab=vdd}
 T {ckdiv driver, about a kit inv_2:
-20 fF of route and a buf_2} 2710 4645 0 0 0.2 0.2 {}
+20 fF of route and a buf_2; four fingers
+keep it as low as the other PMOS} 2710 4645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2750 4830 0 0 {name=Mnout
 l=0.13u
 w=1.6u
-ng=2
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -996,4 +953,4 @@ C {lab_pin.sym} 2770 4860 0 1 {name=l298 lab=vss}
 C {lab_pin.sym} 2730 4830 0 0 {name=l299 lab=ob}
 C {lab_pin.sym} 2770 4830 0 1 {name=l300 lab=vss}
 T {two thirds of the PMOS,
-two fingers like it} 2710 4875 0 0 0.2 0.2 {}
+four fingers like it} 2710 4875 0 0 0.2 0.2 {}
