@@ -158,7 +158,8 @@ foreach leaf $leaves {
 
 # Floorplan (um). The bank, drivers and pulse generator share one x origin,
 # with phase k at x = 30 k. The ring sits under the pulse generator's tap
-# inputs and the power-down block at the far left.
+# inputs, the power-down block at the far left and the prescaler between
+# them.
 set pitch 30.0
 set pd_x 2.0
 set spine_x 10.0
@@ -166,6 +167,8 @@ set spine_w 2.0
 set channel 9.0
 set strap_gap 2.0
 set track_pitch 0.8
+set prescaler_gap 0.6
+set over_prescaler 1.2
 
 # Each leaf's bounding box and the boxes of some of its labels, in its own
 # coordinates, read from the leaf as drawn
@@ -197,6 +200,7 @@ set pd [leaf_boxes npath_powerdown {en en_ring sleep vdd vss}]
 set pulses [leaf_boxes npath_pulses {t1 t2 t3 t4 t5 sleep ck_en ck vdd vss}]
 set drivers [leaf_boxes npath_drivers {vdd vss}]
 set bank [leaf_boxes npath_bank {in out vss}]
+set prescaler [leaf_boxes npath_prescaler {ck ckdiv vdd vss}]
 
 set ring_h [top [dict get $ring bbox]]
 set ring_taps {}
@@ -221,6 +225,16 @@ place npath_powerdown xnpath_powerdown $pd_x 0
 place npath_pulses xnpath_pulses 0 $pulses_y
 place npath_drivers xnpath_drivers 0 $drivers_y
 place npath_bank xnpath_bank 0 $bank_y
+
+# The prescaler ends left of the ring, its n-well 1.8 um from the ring's
+# (NW.b1), and must clear the sleep wire's via beside the vss spine
+set prescaler_w [lindex [dict get $prescaler bbox] 2]
+set prescaler_h [top [dict get $prescaler bbox]]
+set prescaler_x [expr {$ring_x - $prescaler_gap - $prescaler_w}]
+if {$prescaler_x < $spine_x + $spine_w + 1.3} {
+    error "npath_core: the prescaler does not fit between the spine and the ring"
+}
+place npath_prescaler xnpath_prescaler $prescaler_x 0
 
 # Ring taps to the pulse generator. Every tap runs the same horizontal
 # length, the largest offset of the fan-out, with a detour where its own
@@ -256,14 +270,21 @@ foreach from $ring_taps to $pulses_taps {
     set track [expr {$high + $track_pitch}]
 }
 
-# Power-down to the ring's enable and the pulse generator's sleep
+# Power-down to the ring's enable and the pulse generator's sleep. en_ring
+# rises beside the power-down block on Metal3, crosses over the prescaler
+# on Metal2 and drops onto the ring's pin at its left edge.
 set pd_right [expr {$pd_x + $pd_w}]
 set pd_en_ring_y [centre_y [dict get $pd en_ring]]
 set ring_en_y [centre_y [dict get $ring en_ring]]
-set en_ring_x [expr {$ring_x - 1.0}]
-hwire metal2 $pd_en_ring_y [expr {$pd_right - 0.2}] $en_ring_x
-vwire metal2 $en_ring_x $pd_en_ring_y $ring_en_y
-hwire metal2 $ring_en_y $en_ring_x [expr {$ring_x + 0.2}]
+set en_ring_up [expr {($pd_right + $spine_x) / 2.0}]
+set en_ring_y [expr {$prescaler_h + $over_prescaler}]
+set en_ring_x [expr {$ring_x + 0.1}]
+hwire metal2 $pd_en_ring_y [expr {$pd_right - 0.2}] $en_ring_up
+cut via2 $en_ring_up $pd_en_ring_y
+vwire metal3 $en_ring_up $pd_en_ring_y $en_ring_y
+cut via2 $en_ring_up $en_ring_y
+hwire metal2 $en_ring_y $en_ring_up $en_ring_x
+vwire metal2 $en_ring_x $ring_en_y $en_ring_y
 
 set pd_sleep_y [centre_y [dict get $pd sleep]]
 set pulses_left [lindex [dict get $pulses bbox] 0]
@@ -275,16 +296,33 @@ vwire metal3 $sleep_x $pd_sleep_y $sleep_top
 cut via2 $sleep_x $sleep_top
 hwire metal2 $sleep_top $sleep_x [expr {$pulses_left + 0.2}]
 
-# Clock tap: ck_en and ck straight down on Metal3 to the bottom edge left
-# of the ring, where the prescaler will sit. Both pass left of the tap
-# tracks and over the enable wire.
+# Clock tap: ck_en straight down on Metal3 to the bottom edge, over the
+# prescaler, and ck down on Metal3 to a run over the prescaler to its
+# input at the prescaler's right-hand edge
 set ck_en_x [centre_x [dict get $pulses ck_en]]
 rect metal3 [expr {$ck_en_x - 0.1}] 0 [expr {$ck_en_x + 0.1}] [expr {$pulses_y + 0.2}]
 set ck_x [centre_x [dict get $pulses ck]]
 set ck_turn [expr {$pulses_y - 0.5}]
+set ck_run [expr {$en_ring_y + $over_prescaler}]
+set ck_in [dict get $prescaler ck]
+set ck_drop [expr {$prescaler_x + [centre_x $ck_in]}]
+set ck_in_y [centre_y $ck_in]
 vwire metal2 $ck_x $ck_turn [expr {$pulses_y + 0.05}]
 cut via2 $ck_x $ck_turn
-rect metal3 [expr {$ck_x - 0.1}] 0 [expr {$ck_x + 0.1}] [expr {$ck_turn + 0.15}]
+vwire metal3 $ck_x $ck_run $ck_turn
+hwire metal3 $ck_run $ck_x $ck_drop
+vwire metal3 $ck_drop $ck_in_y $ck_run
+cut via2 $ck_drop $ck_in_y
+rect metal2 [expr {$ck_drop - 0.15}] [expr {$ck_in_y - 0.1}] [expr {$ck_drop + 0.15}] [expr {$ck_in_y + 0.1}]
+
+# ckdiv from the prescaler's output at its left-hand edge straight down on
+# Metal3 to the bottom edge
+set ckdiv_out [dict get $prescaler ckdiv]
+set ckdiv_x [expr {$prescaler_x + [centre_x $ckdiv_out]}]
+set ckdiv_y [centre_y $ckdiv_out]
+cut via2 $ckdiv_x $ckdiv_y
+rect metal2 [expr {$ckdiv_x - 0.15}] [expr {$ckdiv_y - 0.1}] [expr {$ckdiv_x + 0.15}] [expr {$ckdiv_y + 0.1}]
+rect metal3 [expr {$ckdiv_x - 0.1}] 0 [expr {$ckdiv_x + 0.1}] [expr {$ckdiv_y + 0.15}]
 
 # Straps from each pulse gate to its driver, and from each driver to its
 # path. All five of each are alike, so the phases see equal wiring.
@@ -323,13 +361,14 @@ leaf_pin out metal3 $bank out 0 $bank_y 2
 leaf_pin en metal2 $pd en $pd_x 0 3
 leaf_pin tune metal2 $ring tune $ring_x 0 4
 pin ck_en metal3 [expr {$ck_en_x - 0.1}] 0 [expr {$ck_en_x + 0.1}] 0.2 5
-pin ck metal3 [expr {$ck_x - 0.1}] 0 [expr {$ck_x + 0.1}] 0.2 6
+pin ckdiv metal3 [expr {$ckdiv_x - 0.1}] 0 [expr {$ckdiv_x + 0.1}] 0.2 6
 leaf_pin vdd_pd metal1 $pd vdd $pd_x 0 7
 leaf_pin vdd_ring metal1 $ring vdd $ring_x 0 8
 leaf_pin vdd_pulses metal1 $pulses vdd 0 $pulses_y 9
 leaf_pin vdd_drivers metal1 $drivers vdd 0 $drivers_y 10
+leaf_pin vdd_prescaler metal1 $prescaler vdd $prescaler_x 0 11
 rect metal1 $spine_x 1.0 $spine_right 2.0
-pin vss metal1 $spine_x 1.0 $spine_right 2.0 11
+pin vss metal1 $spine_x 1.0 $spine_right 2.0 12
 
 select top cell
 writeall force npath_core

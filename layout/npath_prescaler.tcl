@@ -74,7 +74,7 @@ set low_space 1.8
 set gap 1.3
 set high_space 1.8
 set pin_width 0.26
-set pin_space 0.25
+set pin_space 0.22
 set track_pitch 0.45
 set neighbour_cost 0.5
 set margin 0.4
