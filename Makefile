@@ -2,8 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-# The tune DAC and the prescaler have no layout yet, so they are netlisted but
-# not drawn.
+# The tune DAC has no layout yet, so it is netlisted but not drawn.
 DRAWN := npath_bank npath_ring npath_pulses npath_drivers npath_powerdown npath_prescaler
 LEAVES := $(DRAWN) npath_tunedac
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
@@ -38,7 +37,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	  -o $(abspath $(@D)) $*.sch > $(abspath $(@D))/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-# Layout: one Magic run draws the five leaves, each from its own script,
+# Layout: one Magic run draws the six leaves, each from its own script,
 # and then the core, and writes every cell's .mag and .gds into
 # build/layout. Magic runs in that folder so its files stay there. The old
 # GDS files go first, because Magic exits cleanly even when a script fails.

@@ -37,8 +37,9 @@ xcq3 q3 0 cap_cmim w=4.7u l=4.7u
 xcq4 q4 0 cap_cmim w=4.7u l=4.7u
 xcq5 q5 0 cap_cmim w=4.7u l=4.7u
 
-* estimated wire: ck 10 um beside the ring, ckdiv 100 um to the loop logic
-xwck ck 0 cparasitic c=2f
+* ck's route in the core from the clock tap to the prescaler, 3.1 fF in the
+* core's extraction, and an estimate for ckdiv's 100 um to the loop logic
+xwck ck 0 cparasitic c=3.1f
 xwdiv ckdiv 0 cparasitic c=20f
 
 xdut ck ckdiv vpre 0 npath_prescaler

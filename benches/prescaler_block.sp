@@ -17,9 +17,9 @@ vsrc src 0 pulse({vdd} 0 0.5n 20p 20p {period / 2 - 20p} {period})
 xinv srcb src vkit 0 sg13g2_inv_1
 xnand ck srcb vkit vkit 0 sg13g2_nand2_1
 
-* ck runs about 15 um from the clock tap in the core, and ckdiv about 100 um
-* to the loop logic's buffer
-xwck ck 0 cparasitic c=2f
+* ck's route in the core from the clock tap, 3.1 fF in the core's
+* extraction, and an estimate for ckdiv's 100 um to the loop logic's buffer
+xwck ck 0 cparasitic c=3.1f
 xwdiv ckdiv 0 cparasitic c=20f
 
 xdut ck ckdiv vpre 0 npath_prescaler

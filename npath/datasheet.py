@@ -316,10 +316,10 @@ def margin(row, value):
 SOURCES = {
     "model": "model fitted to the extracted leaves",
     "agreement": "model and extracted core",
-    "prescaler": "extracted ring and pulse generator, prescaler schematic",
+    "prescaler": "extracted ring, pulse generator and prescaler",
     "tunedac": "DAC schematic into the extracted ring",
-    "locked": "extracted core, DAC and prescaler schematics, logic cells in Icarus",
-    "locked_sleep": "extracted core; DAC, prescaler and logic cells as schematics",
+    "locked": "extracted core with its prescaler, DAC schematic, logic cells in Icarus",
+    "locked_sleep": "extracted core with its prescaler; DAC and logic cells as schematics",
     "fll_rtl": "RTL in Icarus",
     "fll_flow": "logic routed by the stock flow",
 }
