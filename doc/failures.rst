@@ -441,6 +441,44 @@ kept. Each figure is a scratch run of the ring, the pulse generator and a
 copy of the prescaler over two ckdiv periods at reltol=1e-4, outside the
 repository.
 
+Prescaler drawn with routing channels
+-------------------------------------
+
+The first drawing of the prescaler put the NMOS and the PMOS in two rows
+with a routing channel under, between and over them, one Metal3 track for
+each net in each channel it reached, and a Metal4 link through both rows
+for every net that reached more than one channel. The leaf was 55 um by
+12.6 um, clean in DRC and LVS, but its extracted wire was 5 to 13 times
+the schematic's estimates: 5.6 fF on ckb, 5.7 fF on qn, 7.1 fF on o1 and
+12.9 fF on f2s (``signoff extract signoff/npath_prescaler.toml
+npath_prescaler``, extracted), mostly from the links, which ran the whole
+height of the cell, often side by side. With ck at 3.9 GHz at tt from kit
+cells (the block bench), b fell too late in each high phase of ckb, qn
+never rose above 0.34 V and nothing divided. The leaf is now one row of
+CMOS columns (below).
+
+Prescaler sizes against the drawn wire
+--------------------------------------
+
+The second drawing joins each column's NMOS and PMOS gates in poly across a
+narrow gap and its shared drains with a Metal1 strap, and gives each net one
+Metal2 track, so no net needs a link. At the schematic's sizes its wire
+fell to 3.4 fF on ckb and on qn and 5.4 fF on o1, still four to seven times
+the estimates, and it did not divide at tt: qn reached 0.78 V, o1 never fell
+below 1.08 V and stage 2 never switched. Scratch runs of the block bench on the
+extracted netlist with its widths scaled, outside the repository, gave the
+following at tt. Every width times three divided, at 511 uW. The first
+stage times 1.5 with the o1 inverter times 3 divided in stage 1, but stage
+2 missed edges until it was widened too. The sizes now are the first stage
+times 1.5 (Mp3 from 0.8 to 1.8 um and the evaluation stack from 0.6 to
+1.2 um), the o1 inverter times 3 and the o1b inverter times 2, stage 2
+times 2 and stage 3 times 1.5, because each
+stage's last two inverters drive the next stage's clock wire. The extracted
+prescaler, now 64.9 um by 8.4 um, divides exactly at tt, ss_hot and
+ff_cold in its block bench (``signoff run signoff/npath_prescaler.toml``),
+and draws 313 uW at tt in that bench against 147 uW for the old sizes with
+no wire.
+
 
 Tune DAC start with a lower-resistance string
 ---------------------------------------------

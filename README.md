@@ -133,7 +133,8 @@ generators. `make layout` runs one Magic script, `layout/npath_core.tcl`,
 which holds the shared drawing procedures, draws each leaf from its own file
 in `layout/` and then stacks the leaves into the core, writing a GDS file for
 every cell. From the top: the bank, the drivers, the pulse generator, and
-the ring with the power-down block at the far left.
+the ring with the power-down block at the far left and the prescaler
+between them.
 
 - The bank is five identical paths at a 30 um pitch, with a column of dummy
   switches at each end. Both switches of a path sit at the bottom, so its
@@ -148,9 +149,16 @@ the ring with the power-down block at the far left.
   routes of equal length, with a detour where a tap's own offset is short.
 - Each tap inverter has its clock NAND just left of it, on `u` and the
   `ck_en` row. The five are drawn alike, down to the output stub, so the taps
-  stay equally loaded. The first one's output is `ck`, and `ck` and `ck_en`
-  run straight down to pins on the core's bottom edge, left of the ring, where
-  the prescaler will sit.
+  stay equally loaded. The first one's output is `ck`, which runs down and
+  over the prescaler to its input at the prescaler's right-hand end, and
+  `ck_en` runs straight down to a pin on the core's bottom edge.
+- The prescaler is one row of CMOS columns under the pulse generator,
+  between the power-down block and the ring: the ckdiv driver on the left,
+  then stages 4 to 2, and stage 1 with the `ck` input on the right. Each
+  column joins its NMOS and PMOS gates in poly and its shared drains with a
+  Metal1 strap across a narrow gap, and each net has one Metal2 track, so
+  the first stage's nodes carry 1 to 4 fF of wire. `ckdiv` leaves at its
+  left-hand end and runs straight down to a pin on the bottom edge.
 - Each leaf keeps its own vdd, brought out as a pin of the core, and every
   vss rail reaches one spine on the left.
 
@@ -215,9 +223,10 @@ and separates the tone's own gain from the image, as the model gives it.
 because `ref` is a keyword of SystemVerilog.
 
 The core has a vdd pin for each block (`vdd_pd`, `vdd_ring`, `vdd_pulses`,
-`vdd_drivers`), which the top level ties together. It also has the clock
-tap's `ck_en` (input, high to let `ck` run) and `ck` (output, following tap 1),
-which `npath_filter` holds low and leaves open.
+`vdd_drivers`, `vdd_prescaler`), which the top level ties together. It also
+has the clock tap's `ck_en` (input, high to let the ring reach the prescaler)
+and `ckdiv` (output, the ring divided by 16), which `npath_filter` holds low
+and leaves open.
 
 ## Results
 
@@ -226,8 +235,8 @@ run by `signoff run signoff/npath.toml` in a clean clone's `.ci/run`, at the
 five corners and ten tt mismatch samples, unless the row names another run.
 The mid tune is 0.95 V. Rows marked model come from the model bench of the
 same run, fitted at each corner to block simulations of the extracted leaves.
-signoff labels these rows "configured", because the DAC's and the
-prescaler's schematic netlists are in every run's cell file; the filter's
+signoff labels these rows "configured", because the DAC's schematic
+netlist is in every run's cell file; the filter's
 benches instantiate only the extracted core and the kit's extracted buffer.
 
 | Figure | Limit | tt | Worst corner | Run |
@@ -297,7 +306,11 @@ synthesised netlist. The `locked` bench runs that netlist in Icarus through
 d_cosim; the `locked_sleep` bench runs it at transistor level. Rows marked
 model come from the loop model on the model bench's block runs of the same
 corner. The locked bench's figures at every corner are from `signoff sim
-signoff/npath.toml locked --samples 0` on the same commit.
+signoff/npath.toml locked --samples 0` on the same commit. Since then the prescaler has been drawn inside the core. Its two rows
+come from `signoff sim signoff/npath.toml prescaler --samples 0` at each
+corner on the extracted prescaler, and the locked bench at tt on the core
+with the prescaler in it gave 2.98 ns, 8.35 mW, 3.508 GHz and 0.935 V, the
+same figures as in the table.
 
 | Figure | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
@@ -311,7 +324,7 @@ signoff/npath.toml locked --samples 0` on the same commit.
 | Locked error, N = 91 | within +-0.3% at tt | 0.10% (code 42) | | model bench (model) |
 | Lock time from lock_en | 150 us budget | 95 us | 95 us | model bench (model) |
 | Prescaler, division over 64 ckdiv periods at 0.7 V tune | exactly 16 | 0 cycles off | 0 at every corner | prescaler bench |
-| Prescaler power while dividing, and with ck held | reported | 168 uW, 0.8 nA | 318 uW (ff_cold), 46 nA (ff_hot) | prescaler bench |
+| Prescaler power while dividing, and with ck held | reported | 319 uW, 1.4 nA | 603 uW (ff_cold), 71 nA (ff_hot) | prescaler bench |
 | DAC smallest step over 64 codes | monotonic | 8.55 mV | 7.24 mV (ss_hot) | tunedac bench |
 | DAC code 0 and code 63 at 1.2 V | at most 0.7 V, at least 1.2 V | 0.661 V, 1.1999993 V (missed) | | tunedac bench |
 | DAC start to half a step, and to 100 mV | 5 ns budget | 4.0 ns, 1.5 ns | 5.25 ns (ss_cold), 1.5 ns | tunedac bench |
@@ -340,12 +353,13 @@ filter draws 1.0 uA without the loop logic, 4.8 uA with the logic's leakage
 and the reference held, and 6.8 uA with the reference running, whose edges
 clock the two synchroniser flops and the clock gate (probe decks of the
 locked sleep bench at ff_hot). The loop's power while tracking at tt is the DAC's
-0.24 mW and the prescaler's 0.17 mW (their benches), and about 0.29 mW for
+0.24 mW and the prescaler's 0.32 mW (their benches), and about 0.29 mW for
 the logic, an OpenROAD estimate (`report_power` on the routed logic with its
 extracted wiring, the typical library, `ckdiv` at 219 MHz and the reference
 at 38.4 MHz, no data activity), which no simulation here checks. That is
-about 0.7 mW against the 0.5 mW budget for the whole loop. The DAC's string
-current was raised for its start, and most of the logic's share is the
+about 0.85 mW against the 0.5 mW budget for the whole loop. The DAC's string
+current was raised for its start, the prescaler was widened for its drawn
+wire (design failures notes), and most of the logic's share is the
 `ckdiv` domain's 16 flops clocked at 219 MHz.
 
 `make reach` (the clock path's and the DAC's block runs at tt, model) gives
@@ -403,6 +417,7 @@ bench on the extracted leaf at tt, ss_hot and ff_cold.
 | pulses | lowest switch-gate peak, ring to bank, at least 90% of vdd | 101% | 101% | 100% |
 | drivers | switch-gate peak for a fifth-period pulse, at least 90% of vdd | 107% | 102% | 107% |
 | power-down | enable to the ring's enable, at most 150 ps | 82 ps | 129 ps | 55 ps |
+| prescaler | ck cycles off 16 a ckdiv period over 16 periods, ck from kit cells at the ring's fastest (3.9, 2.45, 6.0 GHz) | 0 | 0 | 0 |
 | core | tuning span of the whole core, at least 6% | 12.2% | 13.9% | 12.3% |
 
 A gate can peak above vdd, because it is kicked up through the driver's
