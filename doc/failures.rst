@@ -479,6 +479,23 @@ ff_cold in its block bench (``signoff run signoff/npath_prescaler.toml``),
 and draws 313 uW at tt in that bench against 147 uW for the old sizes with
 no wire.
 
+Prescaler at the slow, hot, low-supply crossing
+-----------------------------------------------
+
+At ss, 85 C and 1.08 V with fast passives the ring runs at 2.47 GHz at 0.7 V
+tune (``signoff sim crossings/npath_crossings.toml ring``), and the drawn
+prescaler's block bench at 2.5 GHz did not divide (``signoff sim
+crossings/npath_crossings.toml prescaler_block --corner ss_hot_bcs``,
+extracted). Hand runs of that deck put the limit between 2.45 GHz, which
+divides, and 2.47 GHz, which does not. Stage 1's qn falls only to about
+0.35 V in each high phase of ckb and then floats near 0.4 V, so o1 rises
+slowly and stage 2 misses edges. Scratch runs at 2.6 GHz on the extracted
+netlist with widths scaled, outside the repository, all failed: the qn
+pull-down stack times 1.5 or 2 (qn then no longer rose past 0.75 V), the
+same with the keeper times 2, the o1 and o1b inverters times 1.3 and 1.5,
+and stage 2 times 1.3. The TSPC stage's pull-up and pull-down have to be
+balanced again against the drawn wire, which is still open.
+
 
 Tune DAC start with a lower-resistance string
 ---------------------------------------------

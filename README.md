@@ -310,7 +310,10 @@ signoff/npath.toml locked --samples 0` on the same commit. Since then the presca
 come from `signoff sim signoff/npath.toml prescaler --samples 0` at each
 corner on the extracted prescaler, and the locked bench at tt on the core
 with the prescaler in it gave 2.98 ns, 8.35 mW, 3.508 GHz and 0.935 V, the
-same figures as in the table.
+same figures as in the table. Ten fixed-seed mismatch samples of the ring, the pulse
+generator and the prescaler at tt all divide exactly (`signoff sim
+signoff/npath.toml prescaler --corner tt --samples 10 -j 2`, extracted,
+1,168 CPU seconds).
 
 | Figure | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
