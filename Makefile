@@ -3,11 +3,10 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # DRAWN are the core's leaves. The tune DAC is drawn apart, for the level
-# above the core. The prescaler has no layout yet, so it is netlisted but
-# not drawn.
-DRAWN := npath_bank npath_ring npath_pulses npath_drivers npath_powerdown
+# above the core.
+DRAWN := npath_bank npath_ring npath_pulses npath_drivers npath_powerdown npath_prescaler
 APART := npath_tunedac
-LEAVES := $(DRAWN) $(APART) npath_prescaler
+LEAVES := $(DRAWN) $(APART)
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(DRAWN) $(APART) npath_core
