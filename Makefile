@@ -10,7 +10,9 @@ LEAVES := $(DRAWN) $(APART)
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(DRAWN) $(APART) npath_core
-LAYOUTS := $(CELLS:%=build/layout/%.gds)
+# The top cells: the core with its DAC, then that beside the loop logic
+TOPS := npath_tuned npath_locked
+LAYOUTS := $(CELLS:%=build/layout/%.gds) $(TOPS:%=build/layout/%.gds)
 BENCH ?= filter
 CORNER ?= tt
 PYTHON ?= python3
@@ -26,11 +28,19 @@ LOGIC_PORTS := ref_clk rst_n en lock_en target0 target1 target2 target3 target4 
 
 all: netlist
 
-netlist: $(NETLISTS) build/netlist/npath_core.spice
+netlist: $(NETLISTS) build/netlist/npath_core.spice build/netlist/npath_tuned.spice build/netlist/npath_locked.spice
 
 # The core's schematic for LVS and simulation: its own connectivity and the
 # leaves below it.
 build/netlist/npath_core.spice: spice/npath_core.spice $(DRAWN:%=build/netlist/%.spice)
+	cat $^ > $@
+
+# The top cells' schematics for LVS, each with everything below it: the
+# locked filter's with the logic's routed cells
+build/netlist/npath_tuned.spice: spice/npath_tuned.spice build/netlist/npath_core.spice build/netlist/npath_tunedac.spice
+	cat $^ > $@
+
+build/netlist/npath_locked.spice: spice/npath_locked.spice build/netlist/npath_tuned.spice build/logic/npath_fll.spice
 	cat $^ > $@
 
 # xschem finds the child symbols from the folder it runs in. The undo setting
@@ -48,7 +58,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 # GDS files go first, because Magic exits cleanly even when a script fails.
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: $(CELLS:%=layout/%.tcl) layout/extblock.py
+$(LAYOUTS) &: $(CELLS:%=layout/%.tcl) layout/npath_locked.tcl layout/extblock.py build/logic/npath_fll.gds
 	@mkdir -p build/layout
 	rm -f $(LAYOUTS)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \

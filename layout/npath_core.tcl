@@ -378,4 +378,8 @@ pin vss metal1 $spine_x 1.0 $spine_right 2.0 12
 select top cell
 writeall force npath_core
 gds write npath_core.gds
+
+# The top cells, from the core, the DAC and the logic's routed GDS
+set logic_dir [file normalize ../logic]
+source [file join $layout_dir npath_locked.tcl]
 quit -noprompt

@@ -365,8 +365,10 @@ for {set j 0} {$j < 8} {incr j} {
 }
 set stack_bottom [expr {[column_n_y 0] + 3.455 - 4.0}]
 set stack_top [expr {[column_n_y 7] + 3.455}]
-rect metal1 [expr {$stack_x + 5.65}] 0.3 [expr {$stack_x + 6.25}] $stack_bottom
-rect metal1 $stack_x $stack_top [expr {$stack_x + $rail_h}] [expr {$y_logic + 0.3}]
+# Each decoder's rails run on through the gaps between them, since a rail
+# piece reached only through its tap would hang on the substrate or well.
+rect metal1 [expr {$stack_x + 5.65}] 0.3 [expr {$stack_x + 6.25}] $stack_top
+rect metal1 $stack_x $stack_bottom [expr {$stack_x + $rail_h}] [expr {$y_logic + 0.3}]
 
 # Top row: code inverters at the left, a row decoder over each strip, the
 # holding PMOS at the right. Lines over the row carry code3 to code5, their
