@@ -4,8 +4,8 @@
 # Devices: type, width of a finger, length, fingers, drain, gate, source
 set devices [dict create]
 foreach {name type w l nf drain gate source} {
-    Mpi   pmos 0.6  0.13 2 ckb   ck   vdd
-    Mni   nmos 0.4  0.13 2 ckb   ck   vss
+    Mpi   pmos 0.9  0.13 2 ckb   ck   vdd
+    Mni   nmos 0.6  0.13 2 ckb   ck   vss
     Mp1a  pmos 0.6  0.13 2 n1    qn   vdd
     Mp1b  pmos 0.6  0.13 2 a     ckb  n1
     Mn1   nmos 0.3  0.13 2 a     qn   vss

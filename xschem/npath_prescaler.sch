@@ -16,7 +16,7 @@ no node floats at either clock level} 1650 -150 0 0 0.3 0.3 {}
 T {output} 2750 4080 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mpi
 l=0.13u
-w=1.2u
+w=1.8u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -26,11 +26,11 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=ckb}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ck}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {input inverter, 1.2 um in two fingers:
-ckb reaches vdd into its drawn wire} -40 45 0 0 0.2 0.2 {}
+T {input inverter, 1.8 um in two fingers: ckb's
+edges set the highest clock at ss, 85 C} -40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 230 0 0 {name=Mni
 l=0.13u
-w=0.8u
+w=1.2u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 200 0 1 {name=l5 lab=ckb}
 C {lab_pin.sym} 20 260 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} -20 230 0 0 {name=l7 lab=ck}
 C {lab_pin.sym} 20 230 0 1 {name=l8 lab=vss}
-T {0.8 um in two fingers, switches
+T {1.2 um in two fingers, switches
 near half swing with the PMOS} -40 275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=Mp1a
 l=0.13u
