@@ -375,15 +375,14 @@ the crossings.
        ring's fastest (3.9, 4.0, 2.5 and 6.2 GHz)
      - 0
      - 0
-     - does not divide
+     - 0
      - 0
 
 The prescaler's block bench was run at the crossings after it was drawn
 (``signoff sim crossings/npath_crossings.toml prescaler_block --corner C
---samples 0`` at each corner, extracted prescaler). At ss, 85 C and 1.08 V
-with fast passives the ring runs at 2.47 GHz at 0.7 V tune, and the
-prescaler divides at 2.45 GHz but not at 2.47 or 2.5 GHz, where stage 1's
-output qn stalls near 0.4 V for part of each period and stage 2 misses
-edges. The same devices divide at ss_hot, where the ring is at 2.43 GHz,
-so that corner's margin is under 1%. The row stays open in
-``signoff/pending``, and the design failures notes give the attempts.
+--samples 0`` at each corner, extracted prescaler). Its first drawn sizes
+did not divide at ss, 85 C and 1.08 V with fast passives, where the ring
+runs at 2.47 GHz, and the input inverter was widened (design failures
+notes). The row above is from the widened prescaler, which divides at
+2.5 GHz at ss_hot but not at 2.6 GHz, so its margin over the ring there is
+about 3%.

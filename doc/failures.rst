@@ -486,16 +486,21 @@ At ss, 85 C and 1.08 V with fast passives the ring runs at 2.47 GHz at 0.7 V
 tune (``signoff sim crossings/npath_crossings.toml ring``), and the drawn
 prescaler's block bench at 2.5 GHz did not divide (``signoff sim
 crossings/npath_crossings.toml prescaler_block --corner ss_hot_bcs``,
-extracted). Hand runs of that deck put the limit between 2.45 GHz, which
-divides, and 2.47 GHz, which does not. Stage 1's qn falls only to about
-0.35 V in each high phase of ckb and then floats near 0.4 V, so o1 rises
-slowly and stage 2 misses edges. Scratch runs at 2.6 GHz on the extracted
-netlist with widths scaled, outside the repository, all failed: the qn
-pull-down stack times 1.5 or 2 (qn then no longer rose past 0.75 V), the
-same with the keeper times 2, the o1 and o1b inverters times 1.3 and 1.5,
-and stage 2 times 1.3. The TSPC stage's pull-up and pull-down have to be
-balanced again against the drawn wire, which is still open.
-
+extracted). Hand runs of that deck divided at 2.3 GHz and not at 2.47 GHz.
+Stage 1's qn fell only to about 0.35 V in each high phase of ckb and then
+floated near 0.4 V, so o1 rose slowly and stage 2 missed edges. Once the
+columns were moved 0.03 um closer to fit the core beside the ring, the
+block bench failed at ss_hot too, with its limit between 2.38 and 2.41 GHz
+against a ring at 2.43 GHz. Scratch runs on the extracted netlist with
+widths scaled, outside the repository, failed with the qn pull-down stack
+times 1.5 or 2 (qn then no longer rose past 0.75 V), with the keeper times
+2 or times 0.5, with the o1 and o1b inverters times 1.3 and 1.5, and with
+stage 2 times 1.3. The edges of ckb set the limit: with the input inverter
+times 1.5 (1.8 and 1.2 um) the prescaler divides at 2.5 GHz at ss_hot, but
+not at 2.6 GHz. That inverter is now drawn, and the prescaler divides
+exactly at every crossing and every corner (block bench, and the prescaler
+bench with the ring at 0.7 V tune). Its margin at ss_hot is about 3% over
+the ring's fastest.
 
 Tune DAC start with a lower-resistance string
 ---------------------------------------------

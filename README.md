@@ -327,7 +327,7 @@ signoff/npath.toml prescaler --corner tt --samples 10 -j 2`, extracted,
 | Locked error, N = 91 | within +-0.3% at tt | 0.10% (code 42) | | model bench (model) |
 | Lock time from lock_en | 150 us budget | 95 us | 95 us | model bench (model) |
 | Prescaler, division over 64 ckdiv periods at 0.7 V tune | exactly 16 | 0 cycles off | 0 at every corner | prescaler bench |
-| Prescaler power while dividing, and with ck held | reported | 319 uW, 1.4 nA | 603 uW (ff_cold), 71 nA (ff_hot) | prescaler bench |
+| Prescaler power while dividing, and with ck held | reported | 325 uW, 1.3 nA | 616 uW (ff_cold), 64 nA (ff_hot) | prescaler bench |
 | DAC smallest step over 64 codes | monotonic | 8.55 mV | 7.24 mV (ss_hot) | tunedac bench |
 | DAC code 0 and code 63 at 1.2 V | at most 0.7 V, at least 1.2 V | 0.661 V, 1.1999993 V (missed) | | tunedac bench |
 | DAC start to half a step, and to 100 mV | 5 ns budget | 4.0 ns, 1.5 ns | 5.25 ns (ss_cold), 1.5 ns | tunedac bench |
@@ -356,7 +356,7 @@ filter draws 1.0 uA without the loop logic, 4.8 uA with the logic's leakage
 and the reference held, and 6.8 uA with the reference running, whose edges
 clock the two synchroniser flops and the clock gate (probe decks of the
 locked sleep bench at ff_hot). The loop's power while tracking at tt is the DAC's
-0.24 mW and the prescaler's 0.32 mW (their benches), and about 0.29 mW for
+0.24 mW and the prescaler's 0.33 mW (their benches), and about 0.29 mW for
 the logic, an OpenROAD estimate (`report_power` on the routed logic with its
 extracted wiring, the typical library, `ckdiv` at 219 MHz and the reference
 at 38.4 MHz, no data activity), which no simulation here checks. That is
