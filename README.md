@@ -313,7 +313,7 @@ with the prescaler in it gave 2.98 ns, 8.35 mW, 3.508 GHz and 0.935 V, the
 same figures as in the table. Ten fixed-seed mismatch samples of the ring, the pulse
 generator and the prescaler at tt all divide exactly (`signoff sim
 signoff/npath.toml prescaler --corner tt --samples 10 -j 2`, extracted,
-1,168 CPU seconds).
+1,473 CPU seconds).
 
 | Figure | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
