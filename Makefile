@@ -24,7 +24,7 @@ LOGIC_RESULTS := $(LOGIC_WORK)/results/ihp-sg13g2/npath_fll/base
 LOGIC_PORTS := ref_clk rst_n en lock_en target0 target1 target2 target3 target4 target5 target6 target7 \
   ckdiv code0 code1 code2 code3 code4 code5 ck_en locked slow fast
 
-.PHONY: all netlist layout logic sim test power plots bandwidth sweep output-node model-mismatch datasheet crossings reach locked-loop clean
+.PHONY: all netlist layout logic lef sim test power plots bandwidth sweep output-node model-mismatch datasheet crossings reach locked-loop clean
 
 all: netlist
 
@@ -67,6 +67,15 @@ $(LAYOUTS) &: $(CELLS:%=layout/%.tcl) layout/npath_locked.tcl layout/extblock.py
 	  test -s $$gds || { echo "no $$gds, see build/layout/layout.log"; exit 1; }; \
 	done
 	for gds in $(LAYOUTS); do python3 layout/extblock.py $$gds; done
+
+# The locked filter's abstract view, from its drawn top cell
+lef: build/lef/npath_locked.lef
+
+build/lef/npath_locked.lef: build/layout/npath_locked.gds layout/lef.tcl
+	@mkdir -p build/lef
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/lef.tcl) < /dev/null > lef.log 2>&1
+	mv build/layout/npath_locked.lef $@
 
 # Loop logic: the stock flow from RTL to the routed GDS, then a SPICE netlist
 # of the routed cells with the kit's pin order for the locked benches and the

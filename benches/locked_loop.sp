@@ -37,13 +37,13 @@ xdut in out en ref rst_n lock_en vkit vkit 0 vkit vkit 0 vkit 0 locked slow fast
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(xdut.tune)
+save v(xdut.xtuned.tune)
 
 * stopped just past the end, as in the locked bench
 stop when time > 1.4u
 tran 4p 1.41u
 let tune_end = -1
-meas tran tune_end avg v(xdut.tune) from=1.35u to=1.4u
+meas tran tune_end avg v(xdut.xtuned.tune) from=1.35u to=1.4u
 print tune_end
 .endc
 

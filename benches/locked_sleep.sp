@@ -24,7 +24,7 @@ xload out 0 cap_cmim w=8.1u l=8.1u
 xdut in out en ref rst_n vkit vkit vkit 0 vkit vkit 0 vkit 0 locked slow fast vdd 0 npath_locked
 
 .control
-save i(vdd) v(ref) v(xdut.tune) v(xdut.ck_en)
+save i(vdd) v(ref) v(xdut.xtuned.tune) v(xdut.ck_en)
 
 * An operating point that fails turns silently into a transient one, so the
 * current is read over one whole reference period late in a transient. Only
@@ -35,7 +35,7 @@ let idd_avg = 0
 let tune_low = -1
 let ck_en_max = -1
 meas tran idd_avg avg i(vdd) from=54.08n to=80.12n
-meas tran tune_low min v(xdut.tune) from=54.08n to=80.12n
+meas tran tune_low min v(xdut.xtuned.tune) from=54.08n to=80.12n
 meas tran ck_en_max max v(xdut.ck_en) from=54.08n to=80.12n
 if tune_low < 0 or ck_en_max < 0
   echo "locked_sleep: a measure failed"
