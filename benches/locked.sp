@@ -53,7 +53,7 @@ xdut in out en ref rst_n 0 vkit vkit 0 vkit vkit 0 vkit 0 locked slow fast vdd 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(out) v(en) v(xdut.xtuned.tune) v(xdut.xtuned.xcore.t1) v(xdut.xtuned.xcore.p1) v(xdut.xtuned.xcore.p2) v(xdut.xtuned.xcore.p3) v(xdut.xtuned.xcore.p4) v(xdut.xtuned.xcore.p5) i(vdd)
+save v(out) v(en) v(xdut.xtuned.tune) v(xdut.xtuned.xcore_t1) v(xdut.xtuned.xcore_p1) v(xdut.xtuned.xcore_p2) v(xdut.xtuned.xcore_p3) v(xdut.xtuned.xcore_p4) v(xdut.xtuned.xcore_p5) i(vdd)
 let tone_v = @vtone[dc]
 let half = @vdd[dc] / 2
 
@@ -66,7 +66,7 @@ if tone_v = 0
   stop when time > 7n
   tran 4p 7.5n
   let ring_period = -1
-  meas tran ring_period trig v(xdut.xtuned.xcore.t1) val=$&half td=4n rise=1 targ v(xdut.xtuned.xcore.t1) val=$&half td=4n rise=6
+  meas tran ring_period trig v(xdut.xtuned.xcore_t1) val=$&half td=4n rise=1 targ v(xdut.xtuned.xcore_t1) val=$&half td=4n rise=6
   if ring_period <= 0
     echo "locked: no ring period after 4 ns"
     quit 1
@@ -83,7 +83,7 @@ else
     quit 1
   end
   echo "tune_v $&tune_v" > tune.txt
-  wrdata run.dat v(out) v(en) v(xdut.xtuned.xcore.p1) v(xdut.xtuned.xcore.p2) v(xdut.xtuned.xcore.p3) v(xdut.xtuned.xcore.p4) v(xdut.xtuned.xcore.p5) i(vdd)
+  wrdata run.dat v(out) v(en) v(xdut.xtuned.xcore_p1) v(xdut.xtuned.xcore_p2) v(xdut.xtuned.xcore_p3) v(xdut.xtuned.xcore_p4) v(xdut.xtuned.xcore_p5) i(vdd)
 end
 .endc
 

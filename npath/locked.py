@@ -12,6 +12,8 @@ TONE_V = 33.3e-3
 OFFSET_HZ = 1.5e9
 T_ENABLE_S = 1e-9
 T_FIT_S = 8e-9
+# The core's nets inside the drawn npath_tuned, extracted flat
+GATES = [f"v(xdut.xtuned.xcore_p{phase})" for phase in range(1, 6)]
 
 
 def main():
@@ -34,7 +36,7 @@ def main():
         (folder / "tones.txt").write_text(
             f"fc_hz {fc:.6g}\nf_lo_hz {fc - OFFSET_HZ:.6g}\nf_hi_hz {fc + OFFSET_HZ:.6g}\n"
             f"amplitude_v {TONE_V:g}\nt_enable_s {T_ENABLE_S:g}\nt_fit_s {T_FIT_S:g}\nvdd {vdd:g}\n")
-        figures, unmeasured = measure(folder, tune_source=False)
+        figures, unmeasured = measure(folder, tune_source=False, gates=GATES)
     except MeasurementError as error:
         print(f"locked: {error}", file=sys.stderr)
         return 1

@@ -76,11 +76,11 @@ def fit_frequencies(fc, tones):
     return freqs
 
 
-def read_runs(folder, tune_source=True):
+def read_runs(folder, tune_source=True, gates=GATES):
     folder = Path(folder)
     tones = read_tones(folder / "tones.txt", TONE_KEYS + (TUNE_KEYS if tune_source else ()))
     stop = tones["t_fit_s"] + WINDOW
-    columns = COLUMNS + (TUNE_COLUMNS if tune_source else [])
+    columns = ["v(out)", "v(en)"] + list(gates) + ["i(vdd)"] + (TUNE_COLUMNS if tune_source else [])
     pos = read_wrdata(folder / "pos.dat", columns, min_stop=stop)
     neg = read_wrdata(folder / "neg.dat", columns, min_stop=stop)
     return tones, pos, neg
@@ -98,8 +98,10 @@ def output_envelope(tones, pos, neg):
     return time, out, ends, amplitudes
 
 
-def measure(folder, tune_source=True):
-    tones, pos, neg = read_runs(folder, tune_source)
+def measure(folder, tune_source=True, gates=GATES):
+    """gates names the five switch-gate columns, which depend on the
+    hierarchy above the core."""
+    tones, pos, neg = read_runs(folder, tune_source, gates)
     vdd = tones["vdd"]
     t_fit = tones["t_fit_s"]
     freqs = fit_frequencies(tones["fc_hz"], [tones[key] for key in ("fc_hz", "f_lo_hz", "f_hi_hz")])
@@ -134,7 +136,7 @@ def measure(folder, tune_source=True):
         unmeasured["settle_ns"] = str(error)
 
     try:
-        pulse_ends = [first_full_pulse_end(pos["time"], pos[gate], t_enable, vdd) for gate in GATES]
+        pulse_ends = [first_full_pulse_end(pos["time"], pos[gate], t_enable, vdd) for gate in gates]
         figures["start_ns"] = (max(pulse_ends) - t_enable) * 1e9
     except MeasurementError as error:
         unmeasured["start_ns"] = str(error)
@@ -148,9 +150,9 @@ def measure(folder, tune_source=True):
     figures["power_mw"] = sum(powers) / 2
 
     # Gate timing and shape
-    gates = [pos[gate] for gate in GATES]
-    figures.update(pulse_timing(pos["time"], gates, vdd, t_fit))
-    shapes = gate_shapes(pos["time"], gates, vdd, t_fit)
+    gate_waves = [pos[gate] for gate in gates]
+    figures.update(pulse_timing(pos["time"], gate_waves, vdd, t_fit))
+    shapes = gate_shapes(pos["time"], gate_waves, vdd, t_fit)
     figures["width_low_ps"] = max(shape["width_low_ps"] for shape in shapes)
     figures["swing_v"] = min(shape["peak_v"] for shape in shapes)
     for phase, shape in enumerate(shapes, start=1):
