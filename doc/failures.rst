@@ -713,3 +713,89 @@ each unit grows, so the leg would need resizing. The drawn DAC therefore
 keeps the schematic's sizes and misses the 5 ns budget by 0.75 ns at ss.
 Tune is within 100 mV of its level 1.75 ns after en at every corner, which
 is the figure that the locked filter's enable time rests on.
+
+Routed logic netlist in the wrong port order
+--------------------------------------------
+
+Once the locked benches took the logic from the routed netlist rather than
+the synthesised one, the locked sleep bench read 738 uA at ff_hot, with
+``ck_en`` at 0.60 V and the code bits between 0.69 and 0.87 V. The flow's
+routed Verilog lists the module's ports in an order of its own, and the
+SPICE writer kept that order, while the top level connects the logic by
+position in the RTL's order, so outputs drove inputs. The writer now takes
+the RTL's port order from the Makefile and refuses an order that does not
+name every port bit once (``python3 -m npath.logic_netlist --ports``).
+
+Clock tree on the free reference
+--------------------------------
+
+With the ports mended, the locked sleep bench read 19.7 uA at ff_hot
+against its 7 uA row (schematic of the top, the logic as the routed kit
+cells at transistor level). With the reference held the same circuit drew
+4.4 uA, so 15 uA came from the reference's edges. The stock clock-tree step
+had put ten buf_4 and buf_2 cells on the free reference, a tree and a chain
+of delay buffers that balanced the clock gate against the two synchroniser
+flops, which are all that the free reference clocks. Smaller clock buffers
+(buf_1 and buf_2 only) gave 15.4 uA. Building trees only for ``ckdiv`` and
+the gated reference (``-clk_nets {ckdiv gclk}``, no dummy loads, no
+insertion delay) leaves the free reference on one net and gives 6.28 uA,
+with the slack at 0.245 ns (slow) and 0.105 ns (fast). On the drawn top,
+extracted, it is 6.56 uA.
+
+Loop power while tracking
+-------------------------
+
+The loop's budget is 0.5 mW at tt while tracking. The first cut drew the
+DAC's 0.24 mW, the prescaler's 0.17 mW and about 0.29 mW for the logic,
+an OpenROAD estimate with no activity. Two readings of the logic's own
+power, on the routed netlist of the first RTL, settled what that estimate
+was worth:
+
+========================================================  ===========
+Run                                                        Logic power
+========================================================  ===========
+report_power, the Icarus activity of four windows from      0.69 mW
+the lock, clocks at their SDC periods (ckdiv at 400 MHz)
+transistors, one counting stretch of a window (ngspice,    0.25 mW
+routed cells at tt, 52 ns)
+========================================================  ===========
+
+OpenSTA takes a clock's activity from its SDC period, not from the VCD, so
+the first row prices ckdiv at 400 MHz all the time. The counter and its
+synchroniser, clocked by ckdiv, are most of the transistor figure: the
+routed netlist of the rested logic below gave 246 uW counting and 68 uW
+with ckdiv held. With the prescaler at
+0.17 mW, the loop came to about 0.66 mW with the transistor figure. The
+logic's power is now estimated with each clock at its mean rate over the
+record, which the bench takes from the VCD.
+
+The fix is a rest after each counted window once the loop is locked: three
+windows with the clock tap shut and no count, then a counted one. The
+prescaler and the counter then run a quarter of the time while the loop
+holds its lock, and the loop still steps within 54 us of the ring leaving
+the band, after which it counts every window until it has locked again. The
+lock time is unchanged. With the rests and the clock trees above, the
+estimate gives 181 uW for the logic (``fll_flow`` bench, mean clock rates),
+and the two transistor runs above weighted a quarter counting and three
+quarters held give 113 uW (before the clock trees were trimmed). The prescaler was later widened for its
+drawn wire and draws 325 uW while dividing at tt, 81 uW at a quarter duty.
+The loop is then 0.24 + 0.08 + 0.18 = 0.50 mW by the estimate and about
+0.43 mW with the transistor figure for the logic.
+
+Top cell supplies joined only through the substrate
+---------------------------------------------------
+
+The first drawing of ``npath_tuned`` and ``npath_locked`` passed DRC and
+netgen matched it uniquely, but signoff's LVS found devices of the DAC and
+of the pulse generator that reached their net only through the well or
+substrate. Two things had gone wrong. Magic cuts no TopVia2 into an area
+under 1.9 um (a 0.5 um border round a 0.9 um cut), and the vss stacks to
+TopMetal2 had 1.2 um of via area, so the vss bus on TopMetal2 reached none
+of the blocks and each block's vss met the others only through its
+substrate taps, which the extraction merges. And Magic reads no label back
+from TopMetal2 in a GDS, so the vss port labelled there named no net. The
+stacks to TopMetal2 are now 3.2 um wide with 2.0 um of via area, the
+landing on the logic's ring has 2.0 um too, and vss is labelled on
+TopMetal1. The DAC's decoder rails were made continuous through the gaps
+between its stacked decoders at the same time. Both top cells then passed
+DRC and LVS.
