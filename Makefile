@@ -121,6 +121,7 @@ plots: netlist layout
 	  test -s build/signoff/plots_$(CORNER)/spec/filter/$(CORNER)/neg.dat
 	$(PYTHON) -m npath.plots build/signoff/plots_$(CORNER)/spec/filter/$(CORNER) doc
 	$(PYTHON) layout/picture.py build/layout/npath_core.gds doc/core_layout.png
+	$(PYTHON) layout/picture.py build/layout/npath_locked.gds doc/locked_layout.png
 
 clean:
 	rm -rf build

@@ -99,6 +99,11 @@ counts N W / 16.
 3. The loop then tracks in windows of 512 cycles (a count of 32 N), one code
    step a window while the count is outside a dead band of +-(N/16 + 1)
    counts. `locked` rises after four windows in a row inside the band.
+   While locked, each counted window is followed by three rest windows in
+   which the clock tap stays shut and nothing is counted, so the prescaler
+   and the counter run a quarter of the time. The first window that falls
+   outside the band clears `locked`, and the loop counts every window until
+   it has locked again. A sleep during a rest ends the rest.
 4. At code 0 with the count still under the band, `slow` is set, and at
    code 63 with it still over, `fast`: the target is outside the tuning
    range. Each clears when the count comes back inside.
@@ -167,6 +172,47 @@ between them.
 
 The drawn core, 199 um by 139 um (`make plots`, which runs
 `layout/picture.py` on `build/layout/npath_core.gds`).
+
+The tune DAC is a leaf of its own (`layout/npath_tunedac.tcl`), 103.5 um by
+49.9 um. Its string is eight columns of ten unit rppd, eight real units with
+a dummy at each end, and each column carries its eight tap switches beside
+the units' heads. The bottom leg is two more columns of the same units with
+dummies, the foot switch sits under them, the column decoders are stacked on
+the left and the code inverters and row decoders run along the top. Its
+code pins and `en` are on the top edge and `tune` on the right edge.
+
+The same Magic run then draws the two top cells (`layout/npath_locked.tcl`).
+`npath_tuned` is the core with the DAC under its right-hand side, joined by
+the straps that the two need alone: `tune` from the DAC's right edge along
+the channel under the core and up past the ring to the ring's tune strap,
+`en` from the power-down block's pin to the DAC, and the supplies. The
+blocks' vdd rails meet on a TopMetal1 bus along the channel, through via
+stacks beside the power-down block, on a Metal1 spine right of the drivers
+(which joins the ring's, the pulse generator's and the drivers' rails) and
+beside the DAC's vdd strap; the prescaler's rail reaches the power-down
+block's over the vss spine on Metal2. The vss rails meet on a TopMetal2 bus
+through stacks under the core's bottom rail and beside the DAC's. The code
+bits arrive on Metal3 tracks in the channel, each rising to the DAC's top
+edge, a bit further right on a higher track so that no track crosses
+another bit's drop.
+
+`npath_locked` places `npath_tuned` over the loop logic's routed GDS from the
+stock flow, read into Magic unchanged, and adds the straps to the logic's
+pins: `en`, `ck_en` and `ckdiv` on its top edge and the code bits on its
+right edge, whose sides the flow's pin constraints set (`flow/pins.tcl`).
+vdd drops onto the logic's outer core ring on TopMetal1, and vss crosses it
+on TopMetal2 and lands on the inner ring on TopMetal1. The top's own pins
+`ref`, `rst_n`, `lock_en`, `target0` to `target7`, `locked`, `slow` and `fast`
+are the logic's pins on its left edge, `en` is on the left edge at the
+channel, `in` and `out` are the bank's, and vdd and vss are on TopMetal1.
+`make lef` writes its abstract view, `build/lef/npath_locked.lef`, with its
+pins and the rest of its metal as obstruction (Magic's `lef write -hide`).
+
+![Locked filter layout](doc/locked_layout.png)
+
+The locked filter, 268 um by 299 um: the logic at the bottom left, the DAC
+at the bottom right and the core above (`make plots`, from
+`build/layout/npath_locked.gds`).
 
 ## Model
 
@@ -488,8 +534,8 @@ configuration):
 make test
 ```
 
-CI (`.ci/run`) also runs `signoff run` on each leaf's and the core's
-configuration in `signoff/`. Outside CI, `make bandwidth` runs the nine-tone
+CI (`.ci/run`) also runs `signoff run` on each leaf's, the core's and the
+locked filter's configuration in `signoff/`. Outside CI, `make bandwidth` runs the nine-tone
 band and group-delay bench at one corner, `make sweep` the transistor
 response from 1 to 10 GHz (21 tones in three sign pairs), `make power` splits
 the power by block, `make output-node` compares the centre gain at 100 fF and
@@ -507,19 +553,26 @@ at tt, and writes `doc/datasheet.rst` with its plots from their records
 datasheet and the PNGs in `doc/`, which `make datasheet` and `make plots`
 write.
 
-The loop logic is built by `make logic`: the stock flow's synthesis of
-`rtl/npath_fll.sv` to the kit's cells (`build/logic/npath_fll.v`), a SPICE
-netlist of those cells in the kit's pin order with the kit's cell netlists
-after it (`python3 -m npath.logic_netlist`, for the locked sleep bench), and
-an Icarus image of the same cells for d_cosim (for the locked bench). Its
-benches in `signoff run` are `fll_rtl` (the RTL in Icarus around the loop
-model, `python3 -m npath.fll_rtl`, cases in `tests/cases/fll/`) and
-`fll_flow` (`flow/fll_flow.sh`, the stock flow from RTL to GDS with both
-library corners, then the worst setup and hold slack at each with a 5%
-derate). No GDS is committed. Outside CI, `make reach` runs the clock path's
-and the DAC's block runs at tt over -40, 27 and 85 C and 1.14, 1.2 and
-1.26 V and prints the reach table, and `make locked-loop` runs the closed
-loop on transistors (below).
+The loop logic is built by `make logic`: the stock flow from `rtl/npath_fll.sv`
+to the routed GDS (`build/logic/npath_fll.gds`) with its routed netlist
+(`build/logic/npath_fll.v`), a SPICE netlist of those cells in the kit's pin
+order and the RTL's port order with the kit's cell netlists after it
+(`python3 -m npath.logic_netlist`, for the top's LVS and the locked sleep
+bench), and an Icarus image of the same cells for d_cosim (for the locked
+bench). The flow runs once, in the build, and `make layout` needs its GDS.
+The logic's benches in `signoff run` are `fll_rtl` (the RTL in Icarus around
+the loop model, `python3 -m npath.fll_rtl`, cases in `tests/cases/fll/`) and
+`fll_flow` (`flow/fll_flow.sh`, which judges the routed result: the router's
+violations, the worst setup and hold slack at both library corners with a 5%
+derate, the area, and `logic_power_uw`, the power while tracking from
+`python3 -m npath.logic_power`, an estimate from OpenROAD's `report_power`
+on the activity of an Icarus run of the routed netlist from the lock on).
+`make lef` writes the locked filter's abstract view. No GDS or LEF is
+committed. Outside CI, `make reach` runs the clock path's and the DAC's
+block runs at tt over -40, 27 and 85 C and 1.14, 1.2 and 1.26 V and at the
+four outer corners, prints both reach tables and writes them to
+`build/reach.json`, and `make locked-loop` runs the closed loop on
+transistors (below) and writes its windows to `doc/locked_loop_tt.csv`.
 
 ## CPU time
 
@@ -561,10 +614,10 @@ benches' CPU time moves with the machine's load).
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf schematics and their symbols, the prescaler and the tune DAC among them |
-| `spice/` | the core (`npath_core.spice`) and the two top levels (`npath_filter.spice`, `npath_locked.spice`) |
+| `spice/` | the core (`npath_core.spice`), the core with its DAC as drawn (`npath_tuned.spice`) and the two top levels (`npath_filter.spice`, `npath_locked.spice`) |
 | `rtl/` | the loop logic, `npath_fll.sv` |
-| `flow/` | the stock flow's configuration for the loop logic, its constraints, the script that runs it and the slack report |
-| `layout/` | Magic scripts for each leaf and the core, the rppd marker fix and the layout picture |
+| `flow/` | the stock flow's configuration for the loop logic, its constraints and pin sides, the script that judges its result and the slack report |
+| `layout/` | Magic scripts for each leaf, the core and the two top cells, the abstract view's script, the rppd marker fix and the layout picture |
 | `benches/` | ngspice decks: whole-circuit benches, each leaf's block bench, the model's block runs, the loop logic's testbench and its d_cosim wrapper |
 | `npath/` | measurement code (tone fit, settling, pulse timing and shape, band, power), the filter model (`model.py`), its fit (`fit.py`), the loop model (`fll.py`), the model, agreement, locked and logic benches, the logic's SPICE netlist writer, the reach table, the mismatch summary and the datasheet generator |
 | `tests/` | tests of the measurements and the models, their inputs in `tests/cases/` (an ideal-switch five-path deck, the logic bench's cases in `fll/`), planted faults in `tests/faults/` |
