@@ -21,7 +21,7 @@ rsrc in 0 50
 xload out 0 cap_cmim w=8.1u l=8.1u
 
 * the core as the filter holds it, clock tap quiet and its output open
-xcore in out en tune 0 ck vdd vdd vdd vdd 0 npath_core
+xcore in out en tune 0 ckdiv vdd vdd vdd vdd vdd 0 npath_core
 
 .control
 set wr_singlescale
