@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before the design started (DR1 to DR11), a second
 review of the plan added R1 and R2, a review of the revised plan added DR12
 to DR16, the first circuit was read as netlists and waveforms (CR1 to CR6),
-and the plan of the frequency-locked loop was reviewed (FR1 to FR5). Each
+the plan of the frequency-locked loop was reviewed (FR1 to FR5), and the
+first loop's landing was read (L1 to L4). Each
 finding is listed with the failing case, its severity, the fix or the reason
 for none, the test or run that covers it, and where it stands now.
 
@@ -327,6 +328,16 @@ extracted leaves.
        cells in Icarus through d_cosim, because at transistor level it
        costs about twenty times the core a time point; the locked sleep
        bench runs it at transistor level.
+   * - L1
+     - The project row for the DAC's code 63 asked for at least 1.2 V at a
+       1.2 V supply, which no level taken from a string on vdd can give.
+     - minor
+     - Restated as vdd less the tune at code 63, at most 1 mV at tt
+       (figure code63_drop_mv of the tunedac bench), which holds the top of
+       the 0.7 to 1.2 V tuning range as tightly as the row meant.
+     - dac_code63 row on the tunedac bench
+     - Closed. Code 63 sits 0.81 uV under vdd at tt on the extracted DAC
+       (``signoff sim signoff/npath.toml tunedac --corner tt``).
    * - L2
      - The clock path's block runs gave a ring 1.3% faster than the whole
        extracted core (3.557 against 3.513 GHz at tt), four times the
@@ -343,6 +354,23 @@ extracted leaves.
      - Closed. The law sits 0.037% above the core at tt and at most 0.075%
        (ss_cold) over the five corners (model bench, ``signoff sim
        signoff/npath.toml model --samples 0`` at each corner).
+   * - L3
+     - The loop drew about 0.7 mW while tracking against its 0.5 mW budget,
+       the logic's 0.29 mW of it an OpenROAD estimate with no activity, and
+       the locked power-down current had 0.2 uA of margin.
+     - minor
+     - The logic's power from the activity of an Icarus run of the routed
+       netlist, and rests of three windows after each counted window once
+       locked, so the prescaler and the counter run a quarter of the time.
+       Clock trees only on ckdiv and the gated reference.
+     - logic_power_uw on the fll_flow bench (estimate); locked_sleep on the
+       whole top cell extracted (npath_locked configuration)
+     - Closed at the budget. The logic's estimate is 181 uW, the prescaler
+       draws 325 uW dividing (81 uW at a quarter) and the DAC 241 uW, so
+       the loop is 0.50 mW at tt while locked; transistor runs of the
+       routed logic put it at about 0.43 mW (design failures notes). Before
+       the lock the prescaler and counter run every window. The power-down
+       current is 6.56 uA at ff_hot on the extracted top.
    * - L4
      - The DAC reaches half a step in 5.25 ns at ss_cold against its 5 ns
        budget.
