@@ -16,9 +16,9 @@ LOCK_TOLERANCE_PCT = 0.3
 MAIN = f"``{RUNS['main'][1]}``"
 
 
-def bench_run(records, bench, corner="tt"):
-    """What a bench of the sign-off run simulated, in words, from its netlists."""
-    return netlist_text(netlist_kinds(records.main(bench, corner, "cells.spice")))
+def bench_run(records, bench, corner="tt", run="main"):
+    """What a bench of a sign-off run simulated, in words, from its netlists."""
+    return netlist_text(netlist_kinds(records.main(bench, corner, "cells.spice", run)))
 
 
 def cycles_us(cycles):
@@ -514,13 +514,13 @@ def locked_power_section(records):
 
 def powerdown_section(records):
     sleep = bench_figures(records, "locked_sleep", ("idd_ua", "tune_low", "ck_en_max"), corners=["ff_hot"],
-                          log="run.log")["ff_hot"]
+                          log="run.log", run="top")["ff_hot"]
     lines = heading("Power-down", "~")
     lines += [
         *paragraph(
             "With ``en`` low, ``lock_en`` high and ``ref`` running, the locked filter draws",
-            f"{sleep['idd_ua']:.2f} uA from vdd at ff_hot (locked_sleep bench of {MAIN},",
-            f"{bench_run(records, 'locked_sleep', 'ff_hot')} and the logic as the kit's cells at transistor",
+            f"{sleep['idd_ua']:.2f} uA from vdd at ff_hot (locked_sleep bench of ``{RUNS['top'][1]}``,",
+            f"{bench_run(records, 'locked_sleep', 'ff_hot', 'top')}, the logic's cells among them at transistor",
             "level). The reference then clocks only the synchroniser and the clock gate. ``tune`` stays at",
             f"{sleep['tune_low']:.3f} V or above, because a PMOS holds it at vdd while the DAC's string is off,",
             f"and ``ck_en`` stays under {number(sleep['ck_en_max'] * 1e3, 3)} mV.",

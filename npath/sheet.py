@@ -16,6 +16,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 # Runs behind the datasheet, each with the command that makes it
 RUNS = {
     "main": ("build/signoff/npath", "signoff run signoff/npath.toml"),
+    "top": ("build/signoff/npath_locked", "signoff run signoff/npath_locked.toml"),
     "sweep": ("build/signoff/sweep_tt/spec/sweep/tt", "make sweep CORNER=tt"),
     "bandwidth": ("build/signoff/bandwidth_tt/spec/bandwidth/tt", "make bandwidth CORNER=tt"),
     "power": ("build/signoff/power_tt/spec/power/tt", "make power CORNER=tt"),
@@ -39,9 +40,9 @@ class Records:
     def path(self, run, *parts):
         return self.root / RUNS[run][0] / Path(*parts)
 
-    def main(self, bench, corner, name):
-        """A file of one bench's run at one corner in the sign-off run."""
-        return self.path("main", "spec", bench, corner, name)
+    def main(self, bench, corner, name, run="main"):
+        """A file of one bench's run at one corner in a sign-off run."""
+        return self.path(run, "spec", bench, corner, name)
 
 
 def shared(reader):
@@ -61,9 +62,9 @@ def need(figures, names, where):
     return figures
 
 
-def bench_figures(records, bench, names, corners=CORNERS, log="command.log"):
-    """The named figures that one bench of the sign-off run printed at each corner."""
-    return {corner: need(printed_figures(records.main(bench, corner, log)), names, f"{bench} bench at {corner}")
+def bench_figures(records, bench, names, corners=CORNERS, log="command.log", run="main"):
+    """The named figures that one bench of a sign-off run printed at each corner."""
+    return {corner: need(printed_figures(records.main(bench, corner, log, run)), names, f"{bench} bench at {corner}")
             for corner in corners}
 
 

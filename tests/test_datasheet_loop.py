@@ -19,8 +19,8 @@ MAIN = Path("build/signoff/npath/spec")
 
 # Records of a sign-off run, written as the benches write them
 
-def write_run(root, bench, corner, figures, log="command.log", cells="cells_locked.spice"):
-    folder = root / MAIN / bench / corner
+def write_run(root, bench, corner, figures, log="command.log", cells="cells_locked.spice", run=None):
+    folder = root / (run or MAIN) / bench / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / log).write_text("Circuit: * a bench\n" + "".join(f"{k} = {v:.10g}\n" for k, v in figures.items()))
     shutil.copy(CASES / cells, folder / "cells.spice")
@@ -311,8 +311,10 @@ def test_prescaler_section(tmp_path):
 # Power-down, logic and layout
 
 def test_powerdown_section(tmp_path):
-    write_run(tmp_path, "locked_sleep", "ff_hot", {"idd_ua": 6.8, "tune_low": 1.3199, "ck_en_max": 2e-5},
-              log="run.log")
+    figures = {"idd_ua": 6.8, "tune_low": 1.3199, "ck_en_max": 2e-5}
+    # the main configuration's run is not the one read
+    write_run(tmp_path, "locked_sleep", "ff_hot", {**figures, "idd_ua": 9.9}, log="run.log")
+    write_run(tmp_path, "locked_sleep", "ff_hot", figures, log="run.log", run="build/signoff/npath_locked/spec")
     text = " ".join(section(tmp_path, "powerdown").split())
     assert "draws 6.80 uA from vdd at ff_hot" in text and "stays under 0.02 mV" in text
 
