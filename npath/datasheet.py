@@ -136,15 +136,15 @@ SOURCES = {
     "model": "model fitted to the extracted leaves",
     "agreement": "model and extracted core",
     "prescaler": "extracted ring, pulse generator and prescaler",
-    "tunedac": "DAC schematic into the extracted ring",
-    "locked": "extracted core with its prescaler, DAC schematic, logic cells in Icarus",
-    "locked_sleep": "extracted core with its prescaler; DAC and logic cells as schematics",
+    "tunedac": "extracted DAC into the extracted ring",
+    "locked": "extracted core and DAC as drawn together, routed logic cells in Icarus",
+    "locked_sleep": "whole top cell extracted, logic cells at transistor level",
     "fll_rtl": "RTL in Icarus",
     "fll_flow": "logic routed by the stock flow",
 }
 
-# The loop model's rows also take the DAC's schematic levels.
-LOOP_MODEL = "loop model on the extracted clock path and the DAC schematic"
+# The loop model's rows also take the DAC's levels.
+LOOP_MODEL = "loop model on the extracted clock path and DAC"
 
 
 def source_of(row, netlist):

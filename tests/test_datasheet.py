@@ -280,6 +280,6 @@ def test_loss_samples_missing_or_empty():
 def test_loop_rows_name_their_netlists():
     assert datasheet.source_of({"figure": "model.lock_error_pct"}, "configured") == datasheet.LOOP_MODEL
     assert datasheet.source_of({"figure": "model.reject_db"}, "configured") == "model fitted to the extracted leaves"
-    assert "DAC schematic" in datasheet.source_of({"figure": "tunedac.code0_v"}, "configured")
+    assert "extracted DAC" in datasheet.source_of({"figure": "tunedac.code0_v"}, "configured")
     assert "Icarus" in datasheet.source_of({"figure": "locked.settle_ns"}, "configured")
     assert datasheet.source_of({"figure": "filter.loss_db"}, "configured") == "extracted core"

@@ -210,7 +210,7 @@ pins and the rest of its metal as obstruction (Magic's `lef write -hide`).
 
 ![Locked filter layout](doc/locked_layout.png)
 
-The locked filter, 268 um by 299 um: the logic at the bottom left, the DAC
+The locked filter, 268 um by 305 um: the logic at the bottom left, the DAC
 at the bottom right and the core above (`make plots`, from
 `build/layout/npath_locked.gds`).
 
@@ -286,9 +286,10 @@ run by `signoff run signoff/npath.toml` in a clean clone's `.ci/run`, at the
 five corners and ten tt mismatch samples, unless the row names another run.
 The mid tune is 0.95 V. Rows marked model come from the model bench of the
 same run, fitted at each corner to block simulations of the extracted leaves.
-signoff labels these rows "configured", because the DAC's schematic
-netlist is in every run's cell file; the filter's
-benches instantiate only the extracted core and the kit's extracted buffer.
+signoff labels every row of this configuration "configured"; every cell
+that the benches instantiate is drawn and extracted (the filter's benches
+take the core and the kit's buffer, the locked bench `npath_tuned`), except
+the loop logic, which runs as its routed netlist of kit cells.
 
 | Figure | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
@@ -349,96 +350,103 @@ gain rises by 1.99 dB on the extracted core and by 2.08 dB in the model
 
 ### The locked filter and the loop
 
-These figures come from the same kind of run, `signoff run
-signoff/npath.toml`, on the blocks as they stand: the core drawn and
-extracted, the tune DAC and the prescaler as schematics (the prescaler with
-estimated wire loads), and the loop logic as the kit's cells from its
-synthesised netlist. The `locked` bench runs that netlist in Icarus through
-d_cosim; the `locked_sleep` bench runs it at transistor level. Rows marked
-model come from the loop model on the model bench's block runs of the same
-corner. The locked bench's figures at every corner are from `signoff sim
-signoff/npath.toml locked --samples 0` on the same commit. Since then the prescaler has been drawn inside the core. Its two rows
-come from `signoff sim signoff/npath.toml prescaler --samples 0` at each
-corner on the extracted prescaler, and the locked bench at tt on the core
-with the prescaler in it gave 2.98 ns, 8.35 mW, 3.508 GHz and 0.935 V, the
-same figures as in the table. Ten fixed-seed mismatch samples of the ring, the pulse
-generator and the prescaler at tt all divide exactly (`signoff sim
-signoff/npath.toml prescaler --corner tt --samples 10 -j 2`, extracted,
-1,473 CPU seconds).
+These figures come from the same run, `signoff run signoff/npath.toml` in the
+clean clone's `.ci/run`, on the blocks as drawn: the `locked` bench runs
+`npath_tuned` (the core with the prescaler inside it, and the DAC, with the
+straps between them) extracted as one cell, and the loop logic's routed
+netlist of kit cells in Icarus through d_cosim. The power-down row runs the
+whole top cell `npath_locked` extracted, the logic's cells as transistors,
+in its own configuration (`signoff run signoff/npath_locked.toml`). Rows
+marked model come from the loop model on the model bench's block runs of
+the same corner.
 
 | Figure | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
-| Enable to 1 dB settling, DAC starting from vdd, code 32 | at most 10 ns | 2.98 ns | 4.16 ns (ss_hot) | locked bench |
-| Supply power, code held | at most 8.5 mW at tt | 8.34 mW | | locked bench |
-| Centre frequency at code 32 after reset | 3.15 to 3.85 GHz at tt | 3.507 GHz | | locked bench |
+| Enable to 1 dB settling, DAC starting from vdd, code 32 | at most 10 ns | 2.73 ns | 4.05 ns (ss_hot) | locked bench |
+| Supply power, code held | at most 8.5 mW at tt | 8.35 mW | | locked bench |
+| Centre frequency at code 32 after reset | 3.15 to 3.85 GHz at tt | 3.506 GHz | | locked bench |
 | Tune at code 32 after reset | 0.930 to 0.940 V at tt | 0.935 V | | locked bench |
-| Insertion loss and rejection at code 32 | reported | 1.21 dB, 16.5 dB | 2.97 dB (ff_hot), 12.0 dB (ss_hot) | locked bench |
-| Power-down VDD current, ref running, lock_en high | at most 7 uA at ff_hot | | 6.80 uA (ff_hot) | locked_sleep bench (logic at transistor level) |
+| Insertion loss and rejection at code 32 | reported | 1.83 dB, 16.0 dB | 2.84 dB (ff_hot), 12.0 dB (ss_hot) | locked bench |
+| Power-down VDD current, ref running, lock_en high | at most 7 uA at ff_hot | | 6.56 uA (ff_hot) | locked_sleep bench, whole top extracted (npath_locked configuration) |
 | Tuning law against the extracted core's ring, worst of 0.7, 0.95 and 1.2 V | within +-0.3% | +0.037% | +0.075% (ss_cold) | model bench (model and extracted core) |
-| Locked error, N in the middle of the corner's range | within +-0.3% | 0.05% (N = 92) | 0.20% (ss_hot, N = 58) | model bench (model) |
-| Locked error, N = 91 | within +-0.3% at tt | 0.10% (code 36) | | model bench (model) |
-| Lock time from lock_en | 150 us budget | 95 us (N = 91), 109 us (N = 92) | 109 us (ss_cold) | model bench (model) |
+| Locked error, N in the middle of the corner's range | within +-0.3% | 0.08% (N = 92) | 0.23% (ss_hot, N = 58) | model bench (model) |
+| Locked error, N = 91 | within +-0.3% at tt | 0.13% | | model bench (model) |
+| Lock time from lock_en | 150 us budget | 95 us | 109 us (ss_cold, ff_cold) | model bench (model) |
 | Prescaler, division over 64 ckdiv periods at 0.7 V tune | exactly 16 | 0 cycles off | 0 at every corner | prescaler bench |
-| Prescaler power while dividing, and with ck held | reported | 325 uW, 1.3 nA | 616 uW (ff_cold), 64 nA (ff_hot) | prescaler bench |
+| Prescaler power while dividing | reported | 325 uW | 616 uW (ff_cold) | prescaler bench |
 | DAC smallest step over 64 codes | monotonic | 8.55 mV | 7.24 mV (ss_hot) | tunedac bench |
-| DAC code 0 and code 63 at 1.2 V | at most 0.7 V, at least 1.2 V | 0.661 V, 1.1999993 V (missed) | | tunedac bench |
-| DAC start to half a step, and to 100 mV | 5 ns budget | 4.0 ns, 1.5 ns | 5.25 ns (ss_cold), 1.5 ns | tunedac bench |
+| DAC code 0 at 1.2 V, and vdd less code 63 | at most 0.7 V, at most 1 mV | 0.661 V, 0.81 uV | | tunedac bench |
+| DAC start to half a step, and to 100 mV | 5 ns budget | 4.75 ns, 1.75 ns | 5.75 ns (ss_cold, ss_hot), 1.75 ns | tunedac bench |
 | DAC string power | reported | 241 uW | 319 uW (ff_hot) | tunedac bench |
 | Logic bench, cases off the model | none | 0 of 11 | | fll_rtl |
 | Logic outputs unknown after reset | none | 0 | | fll_rtl |
 | Logic routing violations | none | 0 | | fll_flow |
-| Logic worst slack, 5% derate | at least 0 | 0.276 ns (slow), 0.117 ns (fast) | | fll_flow |
-| Logic area | reported | 7227 um2 | | fll_flow |
+| Logic worst slack, 5% derate | at least 0 | 0.245 ns (slow), 0.105 ns (fast) | | fll_flow |
+| Logic area | reported | 6864 um2 | | fll_flow |
+| Logic power while locked, estimate | reported | 181 uW | | fll_flow (report_power on the routed netlist's activity) |
 
 Channel 1 lies inside the tuning range at tt only. At the slow corners the
-ring's range is 2.12 to 2.48 GHz and the loop sets `slow`; at the fast ones
-it is 4.70 to 5.84 GHz and it sets `fast`. The code-32 figures show the
+ring's range is 2.09 to 2.45 GHz and the loop sets `slow`; at the fast ones
+it is 4.64 to 5.78 GHz and it sets `fast`. The code-32 figures show the
 circuit that a radio gets before it calibrates, and the model's lock error
 the circuit after it.
 
-The DAC's code 63 cannot reach the row's 1.2 V at a 1.2 V supply, because no
-level of a string from vdd exceeds vdd: it sits 0.73 uV under vdd in its
-operating point, from the off switches' leakage through the two on switches,
-and averages 1.200276 V with the ring running, which pushes tune up. The row
-stays in `signoff/pending` with that figure. The DAC's start misses its 5 ns
-budget at ss_cold by one 0.25 ns bin of the measure, and tune is within
-100 mV of its level after 1.5 ns at every corner, which is what the locked
-enable time rests on. In power-down with the reference running, the locked
-filter draws 1.0 uA without the loop logic, 4.8 uA with the logic's leakage
-and the reference held, and 6.8 uA with the reference running, whose edges
-clock the two synchroniser flops and the clock gate (probe decks of the
-locked sleep bench at ff_hot). The loop's power while tracking at tt is the DAC's
-0.24 mW and the prescaler's 0.33 mW (their benches), and about 0.29 mW for
-the logic, an OpenROAD estimate (`report_power` on the routed logic with its
-extracted wiring, the typical library, `ckdiv` at 219 MHz and the reference
-at 38.4 MHz, no data activity), which no simulation here checks. That is
-about 0.85 mW against the 0.5 mW budget for the whole loop. The DAC's string
-current was raised for its start, the prescaler was widened for its drawn
-wire (design failures notes), and most of the logic's share is the
-`ckdiv` domain's 16 flops clocked at 219 MHz.
+The DAC's code 63 sits 0.81 uV under vdd in its operating point at tt, from
+the off switches' leakage through the two on switches; no level of a string
+from vdd can exceed vdd, so the row holds code 63 within 1 mV of vdd. The
+drawn DAC reaches half a step of its code-32 level in 5.75 ns at ss_cold and
+ss_hot, over its 5 ns budget, because its layout adds 19 fF on tune and 5 to
+12 fF on each tap; 5 ns there needs about 38% more string current, which the
+loop's power budget does not have (design failures notes). Tune is within
+100 mV of its level after 1.75 ns at every corner, which is what the locked
+enable time rests on.
 
-`make reach` (the clock path's and the DAC's block runs at tt, model) gives
-this reach table for channel 1:
+While locked at tt the loop draws the DAC's 241 uW, the prescaler's 325 uW
+for one window in four (81 uW), and 181 uW for the logic, an estimate from
+OpenROAD's `report_power` on the routed netlist with its extracted wiring and
+the activity of an Icarus run of the same netlist over four counted windows
+and their rests (`fll_flow` bench). That is 0.50 mW against the 0.5 mW
+budget. Hand-run transistor decks of the routed logic at tt gave 246 uW
+while a window counts and 68 uW with ckdiv held, about 113 uW at a quarter
+duty, so the estimate errs high. Before the lock the prescaler and the
+counter run every window, and the loop draws about 0.81 mW with the
+transistor figure for the logic. The prescaler was widened for its drawn wire, which doubled its
+power (design failures notes).
+
+`make reach` (the clock path's and the DAC's block runs of the extracted
+leaves and DAC, model) gives this reach table for channel 1 at tt, with the
+range of N that locks at each point:
 
 ```
-temp C  vdd V   code 0 MHz  code 63 MHz  N = 91
-------  -----   ----------  -----------  ------------------------
-   -40   1.14       3482.9       3022.2  slow, -0.3% off
-   -40   1.20       3895.3       3398.3  locked at code 48, +0.22%
-   -40   1.26       4300.2       3771.7  fast, +7.9% off
-    27   1.14       3420.1       2982.6  slow, -2.1% off
-    27   1.20       3783.0       3317.0  locked at code 36, +0.10%
-    27   1.26       4137.0       3646.8  fast, +4.4% off
-    85   1.14       3360.1       2948.4  slow, -3.8% off
-    85   1.20       3682.6       3249.0  locked at code 24, +0.23%
-    85   1.26       3994.7       3544.1  fast, +1.4% off
+temp C  vdd V   code 0 MHz  code 63 MHz  N that lock  N = 91
+------  -----   ----------  -----------  -----------  ------------------------
+   -40   1.14       3484.2       3023.2  79 to 90     slow, -0.3% off
+   -40   1.20       3896.7       3399.5  89 to 101    locked at code 49, +0.05%
+   -40   1.26       4301.7       3773.0  99 to 112    fast, +8.0% off
+    27   1.14       3421.3       2983.6  78 to 89     slow, -2.1% off
+    27   1.20       3784.3       3318.1  87 to 98     locked at code 36, +0.13%
+    27   1.26       4138.4       3648.1  95 to 107    fast, +4.4% off
+    85   1.14       3361.3       2949.5  77 to 87     slow, -3.8% off
+    85   1.20       3683.9       3250.2  85 to 96     locked at code 25, +0.06%
+    85   1.26       3996.1       3545.4  93 to 104    fast, +1.5% off
 ```
 
-So at tt the loop holds channel 1 from -40 to 85 C at 1.2 V, and at 1.14 V
-it misses even at -40 C, by 0.3%; a supply 5% off moves the ring by more
-than the tune range. The in-range N of each point locks within 0.26%.
-The table comes from the block runs with the taps' couplings kept, and took
-441 CPU seconds (nine runs) before that change.
+So at tt the loop holds channel 1 from -40 to 85 C at 1.2 V, and misses it
+at 1.14 V even at -40 C, by 0.3%; a supply 5% off moves the ring by more
+than the tune range. At the outer corners, each at its own supply and
+temperature, the loop locks the N in the last column but one and flags
+channel 1:
+
+```
+corner   temp C  vdd V   code 0 MHz  code 63 MHz  N that lock  N = 91
+-------  ------  -----   ----------  -----------  -----------  ------------------------
+ss_cold     -40   1.08       2449.5       2119.7  56 to 63     slow, -29.9% off
+ss_hot       85   1.08       2392.1       2094.0  55 to 62     slow, -31.5% off
+ff_cold     -40   1.32       5779.8       5006.1  131 to 150   fast, +43.3% off
+ff_hot       85   1.32       5281.7       4643.2  121 to 137   fast, +32.9% off
+```
+
+The thirteen points took about 22 CPU minutes on a loaded machine.
 
 `make locked-loop CORNER=tt` runs the closed loop on transistors: the
 extracted core, the prescaler and the DAC schematics, and the RTL in Icarus
@@ -475,7 +483,15 @@ bench on the extracted leaf at tt, ss_hot and ff_cold.
 | drivers | switch-gate peak for a fifth-period pulse, at least 90% of vdd | 107% | 102% | 107% |
 | power-down | enable to the ring's enable, at most 150 ps | 82 ps | 129 ps | 55 ps |
 | prescaler | ck cycles off 16 a ckdiv period over 16 periods, ck from kit cells at the ring's fastest (3.9, 2.45, 6.0 GHz) | 0 | 0 | 0 |
+| tune DAC | smallest step over 64 codes into the ring's tune pin, at least 0 | 8.55 mV | 7.24 mV | 9.73 mV |
 | core | tuning span of the whole core, at least 6% | 12.2% | 13.9% | 12.3% |
+
+The locked filter's configuration (`signoff/npath_locked.toml`) checks
+`npath_tuned` and `npath_locked` for DRC and LVS, the latter against its
+netlist with the logic's routed kit cells, extracts both, compares the LEF
+of `make lef` with the layout, and holds the power-down current of the
+whole top cell extracted, 6.56 uA at ff_hot against 7 uA (SIGNOFF PASS in
+the clean clone's CI).
 
 A gate can peak above vdd, because it is kicked up through the driver's
 gate-drain capacitance when the pulse ends.
