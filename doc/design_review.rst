@@ -265,11 +265,12 @@ extracted leaves.
        ff_hot for the locked filter with the reference running.
      - locked_sleep bench at ff_hot, the logic's synthesised netlist at
        transistor level (row locked_powerdown_current)
-     - Closed. 6.80 uA at ff_hot with the logic's 509 cells at
-       transistor level (extracted core, DAC, prescaler and logic cells as
-       schematics). Probe decks of the same bench gave 1.0 uA without the
-       logic and 4.8 uA with it and the reference held, so the reference's
-       edges add 2.0 uA through the synchroniser and the clock gate.
+     - Closed. 6.56 uA at ff_hot on the whole top cell ``npath_locked``
+       drawn and extracted, the logic's routed cells at transistor level
+       (``signoff run signoff/npath_locked.toml``). The stock clock-tree
+       step had put ten buffers on the free reference, 15 uA of it; the
+       flow now builds trees only for ckdiv and the gated reference (design
+       failures notes).
    * - FR2
      - A dead band of +-3 counts, sized for one count and one supply, gave
        0.43% of locked error at ss_hot with N = 57, and toggled between two
@@ -306,9 +307,10 @@ extracted leaves.
      - The prescaler bench runs the ring and pulse generator leaves with the
        clock-tap NANDs and the prescaler, not the whole core.
      - CPU time of each new bench and of the whole CI in the README
-     - Closed. The prescaler bench takes 103 CPU seconds at tt on the
-       extracted ring and pulse generator, and the README gives each new
-       bench's time and the whole CI's.
+     - Closed for the prescaler bench, which takes about 130 CPU seconds at
+       tt on the extracted ring, pulse generator and prescaler. The whole
+       CI's time is in the README, and it is over the 100 CPU minutes there
+       (see the README's CPU section).
    * - FR5
      - No CI bench ran npath_locked, so a top level that wires the code to
        the DAC in reverse bit order (reset's code 32 becomes code 1,
@@ -321,13 +323,14 @@ extracted leaves.
        npath_filter at 0.95 V tune.
      - locked and locked_sleep rows; the planted fault code_reversed.patch,
        caught by locked_tune_code32
-     - Closed. The locked bench gives 2.98 ns of enable time at tt and
-       4.16 ns at ss_hot, 8.34 mW at tt, and 3.507 GHz and 0.935 V at code
-       32 at tt; the reversed code gives code 1, about 0.66 V, and the
-       fault is caught. The locked bench runs the logic's netlist of kit
-       cells in Icarus through d_cosim, because at transistor level it
-       costs about twenty times the core a time point; the locked sleep
-       bench runs it at transistor level.
+     - Closed. The locked bench runs ``npath_tuned``, the core and the DAC
+       as drawn together, extracted, with the logic's routed netlist of kit
+       cells in Icarus through d_cosim, because at transistor level the
+       logic costs about twenty times the core a time point. It gives
+       2.73 ns of enable time at tt and 4.05 ns at ss_hot, 8.35 mW at tt,
+       and 3.506 GHz and 0.935 V at code 32 at tt; the reversed code in the
+       top level's netlist is caught by locked_tune_code32. The locked
+       sleep bench runs the whole top cell extracted.
    * - L1
      - The project row for the DAC's code 63 asked for at least 1.2 V at a
        1.2 V supply, which no level taken from a string on vdd can give.
