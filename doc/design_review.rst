@@ -282,9 +282,10 @@ extracted leaves.
        corner's range and for N = 91 (rows lock_error and
        lock_error_channel1); the logic bench's cases with N of 57, 91 and
        141
-     - Closed. The loop model gives 0.11 to 0.20% of locked error at every
-       corner for the N in the middle of its range (59 to 142), and 0.10%
-       for N = 91 at tt (model bench, model). The logic bench's cases with
+     - Closed. The loop model gives at most 0.23% of locked error (ss_hot)
+       over the corners for the N in the middle of each range (58 to 140),
+       and 0.13% for N = 91 at tt (model bench, model, on the law held
+       within 0.075% of the extracted core). The logic bench's cases with
        N of 57, 91 and 141 lock inside the band with the codes that the
        model gives.
    * - FR3
