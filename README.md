@@ -604,26 +604,35 @@ several at a time on eight cores.
 
 | Bench | CPU at tt | Runs in CI |
 |---|---|---|
-| prescaler | 103 s | five corners |
-| tunedac | 17 s | five corners |
-| locked | 153 s a corner on average (765 s for five) | five corners, and the reversed-code fault at tt |
-| locked_sleep | 57 s | ff_hot |
+| model | 84 s, of which about 29 s are the core's three ring runs | five corners, and the C2 fault at five corners |
+| prescaler | about 130 s | five corners |
+| tunedac | 26 s, with KLU | five corners |
+| locked | about 145 s a corner, with KLU | five corners, and the reversed-code fault at tt |
+| locked_sleep, whole top extracted | about 120 s | ff_hot, in the locked filter's configuration |
 | fll_rtl | 5 s | once, and the tracking-sign fault |
-| fll_flow | 170 s (206 s wall, two flow threads) | once |
-| reach | 49 s a point (441 s for nine) | outside CI, `make reach` |
-| locked_loop | 3,848 s | outside CI, `make locked-loop` |
+| fll_flow | a few seconds (the flow itself runs in `make logic`, about 140 CPU s) | once |
+| reach | about 100 s a point on a loaded machine | outside CI, `make reach` |
+| locked_loop | over an hour | outside CI, `make locked-loop` |
 
 The locked bench runs the loop logic's netlist in Icarus through d_cosim
-rather than at transistor level, because at transistor level the 509 cells
+rather than at transistor level, because at transistor level the 538 cells
 cost about twenty times the core's time a time point, and it sets
 `xtrtol=7`, because with an XSPICE model present ngspice otherwise halves
 its error tolerance and doubles the time points (design failures notes).
+The benches that hold the extracted DAC solve with KLU, which gives the same
+figures in a third of the time, because the DAC's 2,200 extracted
+capacitors make the matrix large.
 
 The whole CI (`bash .ci/run` on a clean clone with an empty HOME, with every
 configuration, the ten mismatch samples and the five planted faults) took
-911 s on eight cores and 76 CPU minutes in all, as `.ci/run` prints at its
-end, and 938 s and 85 CPU minutes in a second run of the same code (the
-benches' CPU time moves with the machine's load).
+1,757 s on eight cores and 134 CPU minutes in all, as `.ci/run` prints at
+its end, with one closed-loop run outside CI on the same machine. That is
+over the 100 CPU minutes that keep it within an hour on a two-core machine.
+The drawn blocks added their own configurations (the DAC, the prescaler and
+the locked filter), the model bench's check of the law against the core
+added about 5 CPU minutes with its C2 fault, and the prescaler widened for
+its drawn wire costs more a run. An earlier clean-clone run of the same
+benches took 127 CPU minutes with other runs loading the machine.
 
 ## Files
 
