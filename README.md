@@ -448,8 +448,15 @@ ff_hot       85   1.32       5281.7       4643.2  121 to 137   fast, +32.9% off
 
 The thirteen points took about 22 CPU minutes on a loaded machine.
 
-`make locked-loop CORNER=tt` runs the closed loop on transistors: the
-extracted core, the prescaler and the DAC schematics, and the RTL in Icarus
+`make locked-loop CORNER=tt` runs the closed loop on transistors. On the
+drawn `npath_tuned` extracted (core, prescaler and DAC), with the RTL in
+Icarus through d_cosim and windows of 8 and 16 reference cycles, it read
+the windows at 0.419, 0.809 and 1.200 us with codes 32, 48 and 40 and
+counts 46, 45 and 45 (its log of reads; the run's own comparison with the
+model was still running when this was written, so no model column is given
+for it). The table below is the earlier run of the same target, on the
+extracted core with the prescaler and the DAC as schematics:
+the extracted core, the prescaler and the DAC schematics, and the RTL in Icarus
 through d_cosim with windows of 8 and 16 reference cycles in place of 256
 and 512, from reset with `lock_en` high for 1.4 us, against the loop model
 on the same corner's clock-path and DAC block runs. It read three windows,
