@@ -454,13 +454,11 @@ Icarus through d_cosim and windows of 8 and 16 reference cycles, it read
 the windows at 0.419, 0.809 and 1.200 us with codes 32, 48 and 40 and
 counts 46, 45 and 45 (its log of reads; the run's own comparison with the
 model was still running when this was written, so no model column is given
-for it). The table below is the earlier run of the same target, on the
-extracted core with the prescaler and the DAC as schematics:
-the extracted core, the prescaler and the DAC schematics, and the RTL in Icarus
-through d_cosim with windows of 8 and 16 reference cycles in place of 256
-and 512, from reset with `lock_en` high for 1.4 us, against the loop model
-on the same corner's clock-path and DAC block runs. It read three windows,
-each a code update of the search, and the codes and counts were:
+for it). These are the codes and counts of the earlier run of the same
+target, on the extracted core with the prescaler and the DAC as schematics,
+from reset with `lock_en` high for 1.4 us, against the loop model on the
+same corner's clock-path and DAC block runs, each read a code update of the
+search:
 
 | Read | Code of the window | Model's code | Count | Model's count |
 |---|---|---|---|---|
