@@ -452,9 +452,9 @@ The thirteen points took about 22 CPU minutes on a loaded machine.
 drawn `npath_tuned` extracted (core, prescaler and DAC), with the RTL in
 Icarus through d_cosim and windows of 8 and 16 reference cycles, it read
 the windows at 0.419, 0.809 and 1.200 us with codes 32, 48 and 40 and
-counts 46, 45 and 45 (its log of reads; the run's own comparison with the
-model was still running when this was written, so no model column is given
-for it). These are the codes and counts of the earlier run of the same
+counts 46, 45 and 45, against the loop model's same codes and counts 46,
+44 and 45, and the code then went to 36 as the model gives (no code missed,
+counts within one; `doc/locked_loop_tt.csv`, 109 CPU minutes). These are the codes and counts of the earlier run of the same
 target, on the extracted core with the prescaler and the DAC as schematics,
 from reset with `lock_en` high for 1.4 us, against the loop model on the
 same corner's clock-path and DAC block runs, each read a code update of the
