@@ -83,7 +83,8 @@ def ports(records):
     lines = heading("Ports", "-")
     lines += [table(["Port", "Direction", "Description"], [
         ["in", "input", "RF input at 0 V DC, from a 50 ohm source"],
-        ["out", "output", "filtered output at 0 V DC, into the next stage (100 fF in every figure)"],
+        ["out", "output", "filtered output at 0 V DC, into the next stage (a cap_cmim of 100 fF at tt "
+                           "in every figure)"],
         ["en", "input", "enable, high to run; low stops the ring and holds every switch open"],
         ["tune", "input", "ring PMOS n-well, 0.7 to 1.2 V, through 1 kohm in every figure"],
         ["vdd, vss", "supply", "1.08 to 1.32 V"],
@@ -92,10 +93,12 @@ def ports(records):
         "The switches' gates swing from 0 V to vdd, so ``in`` and ``out`` must sit at 0 V DC. A DC",
         "level of a few hundred millivolts at ``in`` takes most of the gate overdrive away and the",
         "on-resistance up with it. The path capacitors hold the input's DC level, so enabling the",
-        "filter gives no DC step. Every figure assumes a 50 ohm source at 0 V DC, a 100 fF load",
-        "(a cap_cmim) at ``out``, ``en`` from a kit buffer (sg13g2_buf_2) and ``tune`` at 0.95 V",
-        "through 1 kohm unless a bench sweeps it. Gain is relative to half the source's open-circuit",
-        "voltage, so a gain above 0 dB is possible because the input is not matched.",
+        "filter gives no DC step. Every figure assumes a 50 ohm source at 0 V DC, a cap_cmim load at",
+        "``out``, ``en`` from a kit buffer (sg13g2_buf_2) and ``tune`` at 0.95 V through 1 kohm unless",
+        "a bench sweeps it. The load is drawn for 100 fF at tt (8.1 um by 8.1 um) and follows the",
+        "passives corner, so it is smaller at the bcs corners and larger at the wcs corners; a next",
+        "stage's gate capacitance does not follow that corner. Gain is relative to half the source's",
+        "open-circuit voltage, so a gain above 0 dB is possible because the input is not matched.",
         "",
     ]
     return lines
@@ -186,7 +189,10 @@ def specification(records):
         "the margin to its limit. The whole-circuit rows run on the core as drawn in Magic and",
         "extracted (capacitance only). The model's rows run the sampled five-path model fitted at",
         "each corner to block simulations of the extracted leaves. A stretch row is reported and",
-        "gates nothing. Mismatch rows give every sample.",
+        "gates nothing. Mismatch rows give every sample. The insertion-loss rows take one phase of the",
+        "tone against the ring, set by the instant that the ring starts. A tone exactly at fc also",
+        "reaches the output through its image at -fc, so its centre gain moves with that phase; the",
+        "gain of the tone alone is in the agreement table (Agreement with the transistors, below).",
         "",
         spec_table(read_rows(records.root), values(records)),
         "",

@@ -48,7 +48,8 @@ def locked_ports(records):
         ),
         table(["Port", "Direction", "Description"], [
             ["in", "input", "RF input at 0 V DC, from a 50 ohm source"],
-            ["out", "output", "filtered output at 0 V DC, into the next stage (100 fF in every figure)"],
+            ["out", "output", "filtered output at 0 V DC, into the next stage (a cap_cmim of 100 fF at tt "
+                             "in every figure)"],
             ["en", "input", "enable, high to run; low stops the ring, holds every switch open and "
                             "turns the DAC's string off"],
             ["ref", "input", f"reference clock, {fll.REF_HZ / 1e6:.1f} MHz CMOS square wave"],

@@ -257,7 +257,7 @@ and separates the tone's own gain from the image, as the model gives it.
 | Port | Top | Direction | Description |
 |---|---|---|---|
 | in | both | input | RF input, from a 50 Ω source at 0 V DC |
-| out | both | output | filtered output into the next stage, 100 fF |
+| out | both | output | filtered output into the next stage; in every figure a cap_cmim drawn for 100 fF at tt, which follows the passives corner, so it is smaller at the bcs corners (ff_cold, ff_hot) and larger at the wcs corners (ss_cold, ss_hot) |
 | en | both | input | enable, high to run |
 | tune | npath_filter | input | ring PMOS n-well, 0.7 to 1.2 V, through 1 kΩ |
 | ref | npath_locked | input | reference clock, 38.4 MHz CMOS square wave |
@@ -289,7 +289,11 @@ same run, fitted at each corner to block simulations of the extracted leaves.
 signoff labels every row of this configuration "configured"; every cell
 that the benches instantiate is drawn and extracted (the filter's benches
 take the core and the kit's buffer, the locked bench `npath_tuned`), except
-the loop logic, which runs as its routed netlist of kit cells.
+the loop logic, which runs as its routed netlist of kit cells. The
+insertion-loss rows take one phase of the tone against the ring, set by the
+instant that the ring starts. A tone exactly at fc also reaches the output
+through its image at -fc, so its centre gain moves with that phase; the
+datasheet's agreement table gives the gain of the tone alone.
 
 | Figure | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
@@ -512,7 +516,8 @@ conduct, and the dashed line is 0.9 vdd. Neighbouring gates overlap above
 
 The output after enable at tt (extracted core, filter bench, `make plots`):
 the half difference of the sign pair, and the centre gain in a sliding
-window. Nothing reaches the output before enable.
+window. Before enable a small part of the input reaches the output past the
+open switches.
 
 The datasheet, `doc/datasheet.rst`, gives every row at every corner with its
 margin and source, the model's response, tuning law, UWB pulse response,
